@@ -1,0 +1,98 @@
+Joitap on-path resistance, internal node to pad, both throws
+
+* SUPPLIES
+vvcore vcore 0 {vdd}
+vvddio vddio 0 {vddio}
+
+* STATIC CODE
+* k0 high closes throw A, k1 high closes throw B; set in .control
+vk0 k0_src 0 0
+rk0 k0_src k0 100
+vk1 k1_src 0 0
+rk1 k1_src k1 100
+
+* DEVICE UNDER TEST
+xls0 k0 vlow c0 vcore vddio 0 joitap_ls
+xls1 k1 vlow c1 vcore vddio 0 joitap_ls
+xbbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_bbm
+xcore in_a in_b pad gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_core
+xesd pad vddio 0 joitap_esd
+
+* SOURCES AND PAD LOAD
+vsrc_a src_a 0 1
+rsrc_a src_a in_a 1k
+vsrc_b src_b 0 1
+rsrc_b src_b in_b 1k
+cpad pad 0 10p
+rpad pad 0 10meg
+
+* TEST CURRENT
+* Drawn from the pad at -10 uA, then +10 uA. The chord between the two points is
+* the resistance, and the load, leakage and off throw drop out of it.
+itest pad 0 0
+
+.control
+set num_threads=1
+save v(vddio) v(vcore) v(in_a) v(in_b) v(pad)
+op
+let vtop = v(vddio) - 0.2
+let vhalf = v(vddio)/2
+let vcode = v(vcore)
+let points = floor((vtop - 0.2)/0.01 + 0.5) + 1
+let imid = floor((vhalf - 0.2)/0.01 + 0.5)
+set vtop = "$&vtop"
+set vhalf = "$&vhalf"
+set vcode = "$&vcode"
+set points = "$&points"
+set imid = "$&imid"
+
+* THROW A
+alter vk0 dc = $vcode
+alter vk1 dc = 0
+alter vsrc_b dc = $vhalf
+alter itest dc = -10u
+dc vsrc_a 0.2 $vtop 0.01
+set low = $curplot
+alter itest dc = 10u
+dc vsrc_a 0.2 $vtop 0.01
+let ron_a = ((v(in_a) - v(pad)) - ({$low}.v(in_a) - {$low}.v(pad))) / (({$low}.v(in_a) - v(in_a))/1k)
+let count_a = length(ron_a)
+let min_a = vecmin(ron_a)
+let max_a = vecmax(ron_a)
+let mid_a = ron_a[$imid]
+set count_a = "$&count_a"
+set min_a = "$&min_a"
+set max_a = "$&max_a"
+set mid_a = "$&mid_a"
+
+* THROW B
+alter vk0 dc = 0
+alter vk1 dc = $vcode
+alter vsrc_a dc = $vhalf
+alter itest dc = -10u
+dc vsrc_b 0.2 $vtop 0.01
+set low = $curplot
+alter itest dc = 10u
+dc vsrc_b 0.2 $vtop 0.01
+let ron_b = ((v(in_b) - v(pad)) - ({$low}.v(in_b) - {$low}.v(pad))) / (({$low}.v(in_b) - v(in_b))/1k)
+let count_b = length(ron_b)
+let min_b = vecmin(ron_b)
+let max_b = vecmax(ron_b)
+let mid_b = ron_b[$imid]
+
+* FIGURES
+* A short sweep or a non-positive resistance means a failed solution: no figure then.
+let ok = (count_b eq $points) and ($count_a eq $points) and (min_b gt 0) and ($min_a gt 0)
+if ok
+  let ron_max = max(max_b, $max_a)
+  let ron_mid = max(mid_b, $mid_a)
+  echo "ron_max_ohm = $&ron_max"
+  echo "ron_a_max_ohm = $max_a"
+  echo "ron_b_max_ohm = $&max_b"
+  echo "ron_mid_ohm = $&ron_mid"
+else
+  echo "ron sweep failed: $count_a and $&count_b points of $points, least $min_a and $&min_b ohm"
+end
+.endc
+
+.end

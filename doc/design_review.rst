@@ -1,0 +1,128 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn. Each reviewer worked
+concrete cases through it by arithmetic and from the kit's model cards, without
+simulation. We fixed the architecture for every serious case. The table keeps
+each case, what we did about it, and the bench or run that covers it now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold_3v0 with the NMOS bodies at VSS and the PMOS wells at VDDIO,
+       the NMOS threshold with body effect is 1.47 to 1.57 V and the PMOS
+       threshold 1.53 to 1.57 V near mid-scale. Together they exceed 3.0 V,
+       so neither device conducts and a gate of practical size reads many kohm.
+     - serious
+     - The NMOS of each throw sit in an isolated p-well tied to the throw's
+       mid node, which the mid shunt grounds while the throw is open. A
+       switched PMOS n-well is kept as the fallback.
+     - ron bench at every corner, 50 mV steps over the whole range and finer
+       steps from 1.2 to 1.9 V
+   * - R2
+     - The two outputs of a cross-coupled shifter are both high for a few ns at
+       every flip. A decode that mixes the true output of one shifter with the
+       complement of the other closes both throws for that time on a change
+       from continuity to park, where no shunt is on to delay the make.
+     - serious
+     - The decode uses one wire from each shifter with local inverters, and
+       every make waits for an unconditional delay longer than the overlap
+       plus skew before the interlock.
+     - mux bench check that no throw is made outside its own state; change
+       bench runs park to continuity and back
+   * - R3
+     - The starved delay at ff_cold_5v5 is about a third of typical, and a
+       50 % crossing overstates the gap by a third of each edge, so a bench
+       reading near 5 ns can hide a real gap near 3 ns.
+     - serious
+     - Delays are sized for 10 ns at ff_cold_5v5. A switch counts as made
+       once its gate is more than 0.4 V from its off rail, and the pairs are
+       listed: each TG against its own shunt and the pad shunt, and the two
+       TGs against each other.
+     - bbm_gap and bbm_gap_mismatch rows, measured by
+       scripts/transition_figures.tcl
+   * - R4
+     - VDDIO up with VCORE at 0 leaves both shifter pull-downs off, so each
+       latch settles on mismatch and three of the four codes leave park.
+     - serious
+     - A VCORE-absent detector in VDDIO forces the decode to park. The startup
+       figure counts any time a throw is made while VDDIO is above 1 V, in
+       both supply orders, with the controller locked.
+     - startup and startup_mismatch rows
+   * - R5
+     - A key changing from 4'hE to 4'h8 with bits skewed across a clock edge
+       shows 4'hA to the synchroniser for one clock and would unlock.
+     - serious
+     - The key must match on two consecutive synchronised samples, and park
+       cycles follow the unlock before the first make.
+     - controller smoke test (one-sample key); mux bench wrong key followed
+       by the right one; the controller's proof is not built yet
+   * - R6
+     - In continuity with -100 uA forced, the pad sits a diode below VSS. With
+       the NMOS bodies at VSS the off NMOS at COM and the floating mid node
+       let about 30 uA flow from each input.
+     - serious
+     - Every switch stays open in continuity. With the NMOS bodies at the mid
+       node, TG2 pulls its mid node and body down with COM, which leaves TG1
+       near Vgs = 0.45 V without body bias.
+     - mux figure cont_input_ua and the project row
+       continuity_input_current (at most 10 uA)
+   * - R7
+     - The peak current in R_series binds at ff_cold_5v5 with res low, park
+       to B with IN_B at 5.3 V: 4.3 mA, or 0.76 mA/um in one 5.73 um leg,
+       above the kit's 0.5 mA/um.
+     - minor
+     - Two legs of 5.73 um in parallel give 0.38 mA/um. The report states its
+       window, from the STATE edge over 1 us.
+     - stress report, not built yet (listed in signoff/pending)
+   * - R8
+     - The isolation estimate of 85 dB ignored the source resistance and the
+       load of the closed throw on COM.
+     - minor
+     - Budget corrected to 75 dB, with 0.2 pF off capacitance including the
+       wells.
+     - iso bench at every corner
+   * - R9
+     - A startup figure that watches only the NMOS gates misses a TG that
+       conducts through its PMOS.
+     - minor
+     - A TG counts as made when either gate is more than 0.4 V from its off
+       rail.
+     - startup rows
+   * - R10
+     - At a 10 MHz controller clock the throw change takes 820 to 920 ns
+       before settling margin.
+     - minor
+     - The clock range is 20 to 50 MHz and the benches run at 20 MHz.
+     - change bench at 20 MHz
+   * - R11
+     - The CPU budget left out the serial build and the model load of each
+       ngspice start.
+     - minor
+     - The clock is stopped between changes, settled tails take coarse steps,
+       and each bench's minutes is set to its budget.
+     - CI wall time of each landing
+   * - R12
+     - With VDDIO absent and an input live, the PMOS gates sit at 0 V and
+       every TG conducts.
+     - minor
+     - Outside the specified VDDIO range. Stated in the datasheet's power
+       sequence.
+     - datasheet, not built yet (listed in signoff/pending)
+   * - R13
+     - Gates of about 1 mm (R1 unfixed) would give an 8 mA VDDIO spike and
+       about 4 nA of COM junction leakage at 125 C.
+     - minor
+     - Follows from the fix of R1. Spike and leakage are taken from the sized
+       devices.
+     - change bench figure vddio_peak_ma; leak bench
