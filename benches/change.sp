@@ -48,13 +48,32 @@ xbstate0 state0_d 0 0 vdrv vdrv state0 sky130_fd_sc_hd__buf_2
 * DEVICE UNDER TEST
 xdut vddio vcore 0 pad in_a in_b clk rst_n key3 key2 key1 key0 state1 state0 joitap
 
+* PARASITIC NPN OF EACH THROW
+* TG2's n+ at COM, the isolated p-well (mid) and the deep n-well at VDDIO form a
+* vertical NPN that the MOSFET and diode models leave out. The kit's 1 um x 1 um
+* NPN is the same stack, and six units match the 6.1 um^2 of TG2's diffusion at
+* COM. The collectors return through a 0 V source so their current can be read.
+vnpn npn_c vddio 0
+xqa1 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqa2 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqa3 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqa4 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqa5 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqa6 npn_c xdut.xcore.xthrow_a.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb1 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb2 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb3 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb4 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb5 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+xqb6 npn_c xdut.xcore.xthrow_b.mid xdut.xcore.com 0 sky130_fd_pr__npn_05v5_W1p00L1p00
+
 .tran 0.2n 10u 0 5n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pad) v(vddio) i(vvddio) i(vsrc_b)
+save v(pad) v(vddio) i(vvddio) i(vsrc_b) i(vnpn)
 + v(xdut.gn_a) v(xdut.gp_a) v(xdut.sh_a) v(xdut.gn_b) v(xdut.gp_b) v(xdut.sh_b) v(xdut.sh_p)
 run
 
@@ -75,5 +94,7 @@ let vddio_ma = -i(vvddio) * 1e3
 let input_b_ma = abs(i(vsrc_b)) * 1e3
 meas tran vddio_peak_ma max vddio_ma from=2.0u to=3.0u
 meas tran input_b_peak_ma max input_b_ma from=2.0u to=3.0u
+let npn_ma = abs(i(vnpn)) * 1e3
+meas tran npn_peak_ma max npn_ma
 .endc
 .end
