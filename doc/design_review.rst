@@ -126,3 +126,49 @@ First review
      - Follows from the fix of R1. Spike and leakage are taken from the sized
        devices.
      - change bench figure vddio_peak_ma; leak bench
+
+Second review
+-------------
+
+A second reading of the architecture, again without simulation, found three
+more cases. Each was checked against the circuits as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold_5v5 with throw A closed, VCORE drops to 0 while VDDIO
+       stays up. The shifter latch keeps c0 = 1, and when VCORE returns the
+       detector releases park before the weak pull-downs can flip the latch,
+       so the decoder sees 01 and closes A although the controller is reset.
+     - serious
+     - The detector's output (vlow) also clears both shifter latches to 0, so
+       they hold park when it releases. A latched shifter now flips back at
+       0.71 to 1.08 V of VCORE, below every release threshold.
+     - startup bench: VCORE dropout and return from throw A and from throw B,
+       counted in closed_ns
+   * - S2
+     - At a 50 MHz controller clock two clocks of park last 40 ns, shorter
+       than the pad shunt's make, so the pad is never discharged between
+       throws and the next throw closes onto a charged pad.
+     - serious
+     - PARK_CYCLES is 6: 120 ns at 50 MHz against a make delay of 18 to 58 ns
+       over the corners (drive bench), and 300 ns at 20 MHz within the
+       settling budget. Not yet simulated at 50 MHz.
+     - change_50mhz in signoff/pending
+   * - S3
+     - Park to B at 5.5 V with IN_B at 5.3 V: the mid node rises above COM
+       for a few ns, and COM's n+, the isolated p-well and the deep n-well
+       form a vertical NPN that no MOSFET or diode model holds. With gain it
+       could drive several times the rated current into R_series.
+     - serious
+     - The change bench carries six of the kit's 1 um x 1 um vertical NPN per
+       throw (TG2's 6.1 um^2 of n+ at COM), collector at VDDIO, base at the
+       mid node, emitter at COM, and prints their peak collector current.
+     - change bench figure npn_peak_ma

@@ -39,3 +39,60 @@ ngspice took steps of about 2 ns through every held state (15,000 points in the
 first 30 us of the startup bench). The clock is now a series of burst sources,
 each with a fixed number of pulses, and the decks run with KLU, which cut the
 mux bench from over 5 minutes to about 1 minute at tt.
+
+## The kit's junction diodes swamp small currents
+
+The kit gives pw2dn, pd2nw and pw2nd a series resistance of 900e-12,
+600e-12 and 981e-12 ohm divided by the area in um^2. At the areas of the
+isolated p-well and the pad diodes this leaves a branch of about 1e11 S, which
+hides every small conductance on the node in double-precision rounding. A
+first throw read 73 ohm where about 365 ohm was right, KCL was off by 18 uA,
+and the pad looked like a 7 uA/V load. The pad diodes now take the kit's own
+rs_int = 0, as its ESD variants do. The p-well diode has no such parameter, so
+its bottom area goes into the perimeter (area 1e-6 um^2, perimeter 481 um).
+The sidewall leakage per um is about half the bottom's per um^2 and the
+capacitance about equal, so leakage is kept and capacitance is overstated.
+
+## Pad shunt and continuity leakage at 125 C
+
+At l = 0.5 um the pad shunt alone leaked 14.8 nA at ff_hot_5v5, and the whole
+pad in continuity 16.3 nA: TG1's NMOS leaks about 4 nA a throw with the
+floating mid node near 0 V and 5.2 V across it. The pad shunt went to
+l = 1 um (1.0 nA), the TG NMOS to l = 0.7 um, and the diode perimeters were
+trimmed. The leak bench now reads 9.5 nA at ff_hot_5v5, against the 10 nA
+stretch limit.
+
+## VCORE detector threshold moved with VDDIO
+
+A saturated PMOS pull-up tripping at VDDIO/2 moved the threshold up by 0.34 V
+from 3.3 V to 5.5 V, to 1.68 V at ss_cold_5v5, above the lowest VCORE. The
+pull-up current grows with the square of VDDIO. The sense inverter now trips
+about 1.2 V below VDDIO, where the long PMOS chain is out of saturation, and
+the VCORE NMOS is biased near its zero-temperature-coefficient point. A stack
+of an NMOS threshold and a diode was tried first and spread from 0.82 to
+1.61 V over the corners, because the two temperature coefficients add.
+
+## Shifter leakage at 125 C
+
+The 1.8 V input inverter at l = 0.15 um leaked 327 nA from VCORE at
+ff_hot_5v5. At l = 0.5 um it leaks 12 nA.
+
+## Break-before-make gap at ff_cold_5v5
+
+The first make delay gave 8.1 ns of gap at ff_cold_5v5, and 10.8 ns once the
+gp coupling capacitors were added, since gp then reaches VDDIO - 0.4 V later
+after its sense trips. Longer starving devices give 12.6 ns (drive bench).
+
+## PMOS gate lines lagged VDDIO at power-up
+
+Below the 5 V PMOS threshold (1.1 V at ss and cold) no driver can lift a gp
+line, so it lagged a rising VDDIO by up to 1 V and a TG counted as made for
+890 ns with grounded loads, 64 ns with the real core. Each gp line now has
+0.2 pF of MIM to VDDIO. On a 1 us ramp the make lines also lagged and let the
+gn drivers' PMOS lift gn to 0.41 V for 19 ns at ss_cold_5v5; 30 fF to VDDIO
+on each make line holds them.
+
+With the estimated grounded 0.5 pF loads of the drive bench, a throw still
+counts as made for up to 846 ns while VDDIO is between 1.0 and 1.2 V, because
+the load couples to VSS. With the real core, whose PMOS gates also couple to
+VDDIO, the startup bench reads 0 ns. The drawn core must keep that coupling.
