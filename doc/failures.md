@@ -96,3 +96,26 @@ With the estimated grounded 0.5 pF loads of the drive bench, a throw still
 counts as made for up to 846 ns while VDDIO is between 1.0 and 1.2 V, because
 the load couples to VSS. With the real core, whose PMOS gates also couple to
 VDDIO, the startup bench reads 0 ns. The drawn core must keep that coupling.
+
+## Controller flops misread at ff_cold_5v5 with the default tolerance
+
+In the first run of every corner the change bench at ff_cold_5v5 never left
+park for throw B, and settling read 1150 ns. The controller's code went from
+10 to 11 on a falling clock edge and then to park, which the RTL cannot do. The
+same deck gave a third sequence without KLU. With reltol = 1e-3 ngspice took
+0.4 ns steps through the clock's falling edge and mis-solved the flops' slave
+nodes at -40 C. Every deck now runs with reltol = 1e-4 (and KLU), which gives
+the right sequence at about the same run time at that corner.
+
+## VCORE-absent flag on a fast VDDIO ramp
+
+The startup bench ramps VDDIO at 0.27 V/us with VCORE at 0. At ff_hot_5v5 the
+flag (vlow) falls while VDDIO passes about 2.8 V and returns only when the ramp
+stops, about 10 us later: the 60 nA chain and the coupling capacitor do not
+carry the sense node up fast enough against the VCORE NMOS's leakage at
+125 C. No throw is made (closed_ns 0), because the flag had already cleared
+both shifter latches and the decode holds park from code 00. On the same ramp
+at ss_cold_5v5 the flag releases only once VCORE has reached 1.62 V, which the
+startup figure release_mv reads as 1620 mV. Slower ramps (10 ms) give release
+thresholds from 1.13 to 1.45 V over the corners (detector check outside the
+corner runs). The flag must hold on the fast ramp too; this stays open.
