@@ -160,8 +160,10 @@ more cases. Each was checked against the circuits as built.
      - serious
      - PARK_CYCLES is 6: 120 ns at 50 MHz against a make delay of 18 to 58 ns
        over the corners (drive bench), and 300 ns at 20 MHz within the
-       settling budget. Not yet simulated at 50 MHz.
-     - change_50mhz in signoff/pending
+       settling budget. One change run at 50 MHz and ss_cold_3v0, outside
+       CI, held the pad shunt made for 68 ns and the pad at -5 mV when the
+       next throw made.
+     - change_50mhz in signoff/pending, until a 50 MHz run is part of CI
    * - S3
      - Park to B at 5.5 V with IN_B at 5.3 V: the mid node rises above COM
        for a few ns, and COM's n+, the isolated p-well and the deep n-well
