@@ -50,6 +50,7 @@ foreach level 0.2 $vhalf $vtop
   alter vsrc_a dc = $level
   ac dec 100 10k 1g
   let target = vdb(pad)[0] - 3
+  let f3_hz = -1
   meas ac f3_hz when vdb(pad) = $&target fall = 1
   let f3_mhz = f3_hz/1e6
   if f3_mhz lt $bw_a
@@ -68,6 +69,7 @@ foreach level 0.2 $vhalf $vtop
   alter vsrc_b dc = $level
   ac dec 100 10k 1g
   let target = vdb(pad)[0] - 3
+  let f3_hz = -1
   meas ac f3_hz when vdb(pad) = $&target fall = 1
   let f3_mhz = f3_hz/1e6
   if f3_mhz lt $bw_b
@@ -77,8 +79,8 @@ foreach level 0.2 $vhalf $vtop
 end
 
 * FIGURES
-* A failed measure leaves no f3_hz vector and stops the run above; a figure still
-* at its start value was never measured.
+* A failed measure leaves f3_hz at -1, so the least bandwidth is negative and no
+* figure is printed; a figure still at its start value was never measured.
 set bw_min = $bw_a
 if $bw_b lt $bw_a
   set bw_min = $bw_b
