@@ -11,9 +11,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 -include mk/ctrl.mk
+-include mk/layout.mk
+-include mk/crossings.mk
 
 # BUILD
-build: ctrl
+build: ctrl layout
 
 # MAIN JOB
 # The whole mux at the typical corner, every analog block as transistors

@@ -26,17 +26,21 @@ rc1 c1_flop c1_core 1k
 * CONTROL PATH
 xls0 c0_core vlow c0 vcore vddio 0 joitap_ls
 xls1 c1_core vlow c1 vcore vddio 0 joitap_ls
-xbbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_bbm
+xbbm c0 c1 vcore vlow com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio 0 joitap_bbm
 
 * SWITCH GATE LOADS
-* Estimated gate and wire capacitance of the signal path's switches.
+* Estimated gate and wire capacitance of the signal path's switches. Each
+* pfet gate line drives one 60 um pfet; COM sits at VSS through the pad shunt.
 cgna gn_a 0 0.3p
-cgpa gp_a 0 0.5p
+cgpa gp_a 0 0.25p
+cgp2a gp2_a 0 0.25p
 csha sh_a 0 0.05p
 cgnb gn_b 0 0.3p
-cgpb gp_b 0 0.5p
+cgpb gp_b 0 0.25p
+cgp2b gp2_b 0 0.25p
 cshb sh_b 0 0.05p
 cshp sh_p 0 0.1p
+rcom com 0 260
 
 .control
 tran 0.2n 7.8u
@@ -54,7 +58,7 @@ end
 let drive_idle_na = max(idle_park, idle_throw) * 1e9
 set idle_figure = $&drive_idle_na
 
-linearize v(vddio) v(gn_a) v(gp_a) v(sh_a) v(gn_b) v(gp_b) v(sh_b) v(sh_p) i(vsupio)
+linearize v(vddio) v(gn_a) v(gp_a) v(gp2_a) v(sh_a) v(gn_b) v(gp_b) v(gp2_b) v(sh_b) v(sh_p) i(vsupio)
 let vio = v(vddio)[0]
 let dt = time[1] - time[0]
 let n = length(time)
@@ -66,14 +70,18 @@ let drive_peak_ma = vecmax(charge[w,n-1] - charge[0,n-1-w]) / 1e-9 * 1e3
 
 * MADE MARGINS
 * A switch is made once its gate is more than 0.4 V from its off rail; a
-* transmission gate once either of its gates is.
+* throw once any of its three gates is. COM sits at VSS here.
 let hi = vio - 0.4
 let ma_n = v(gn_a) - 0.4
 let ma_p = hi - v(gp_a)
+let ma_p2 = hi - v(gp2_a)
 let mta = (ma_n + ma_p + abs(ma_n - ma_p)) / 2
+let mta = (mta + ma_p2 + abs(mta - ma_p2)) / 2
 let mb_n = v(gn_b) - 0.4
 let mb_p = hi - v(gp_b)
+let mb_p2 = hi - v(gp2_b)
 let mtb = (mb_n + mb_p + abs(mb_n - mb_p)) / 2
+let mtb = (mtb + mb_p2 + abs(mtb - mb_p2)) / 2
 let msa = v(sh_a) - 0.4
 let msb = v(sh_b) - 0.4
 let msp = v(sh_p) - 0.4

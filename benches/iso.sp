@@ -1,22 +1,7 @@
 Joitap isolation, off throw to pad at 10 MHz, both throws
 
-* SUPPLIES
-vvcore vcore 0 {vdd}
-vvddio vddio 0 {vddio}
-
-* STATIC CODE
-* k0 high closes throw A, k1 high closes throw B; set in .control
-vk0 k0_src 0 0
-rk0 k0_src k0 100
-vk1 k1_src 0 0
-rk1 k1_src k1 100
-
-* DEVICE UNDER TEST
-xls0 k0 vlow c0 vcore vddio 0 joitap_ls
-xls1 k1 vlow c1 vcore vddio 0 joitap_ls
-xbbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_bbm
-xcore in_a in_b pad gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_core
-xesd pad vddio 0 joitap_esd
+.param code0=0 code1=0
+.include $ROOT/benches/static.inc
 
 * SOURCES AND PAD LOAD
 vsrc_a src_a 0 dc 1 ac 0

@@ -1,22 +1,8 @@
 Joitap off-state pad leakage in continuity
 
-* SUPPLIES
-vvcore vcore 0 {vdd}
-vvddio vddio 0 {vddio}
-
-* STATIC CODE
 * Code 11, continuity: every switch open
-vk0 k0_src 0 {vdd}
-rk0 k0_src k0 100
-vk1 k1_src 0 {vdd}
-rk1 k1_src k1 100
-
-* DEVICE UNDER TEST
-xls0 k0 vlow c0 vcore vddio 0 joitap_ls
-xls1 k1 vlow c1 vcore vddio 0 joitap_ls
-xbbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_bbm
-xcore in_a in_b pad gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_core
-xesd pad vddio 0 joitap_esd
+.param code0=1 code1=1
+.include $ROOT/benches/static.inc
 
 * SOURCES AND PAD FORCE
 * The tester forces the pad, so the 10 Mohm bench load is left out here.

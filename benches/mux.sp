@@ -1,10 +1,10 @@
 Joitap whole mux through every state with the controller acting
 
-.include $ROOT/cells/joitap.spice
-
 * SUPPLIES
 vvddio vddio 0 {vddio}
 vvcore vcore 0 {vdd}
+* The buffers' supply is defined ahead of the circuit: with it after the
+* controller, ngspice takes twice the Newton iterations a step.
 vdrive vdrv 0 {vdd}
 
 * SIGNAL SOURCES AND PAD LOAD
@@ -22,17 +22,14 @@ iforce 0 pad pwl(0 0 7.6u 0 7.61u 100u 8.6u 100u 8.61u 0 8.7u 0 8.71u -100u 9.7u
 
 * CLOCK BURSTS
 * 20 MHz, the slowest controller clock; stopped while states are held.
-* Series sources each give one burst of edges.
-vclk0 clk_sum0 0 pulse(0 {vdd} 0.125u 1n 1n 24n 50n 22)
-vclk1 clk_sum1 clk_sum0 pulse(0 {vdd} 1.625u 1n 1n 24n 50n 22)
-vclk2 clk_sum2 clk_sum1 pulse(0 {vdd} 3.225u 1n 1n 24n 50n 22)
-vclk3 clk_sum3 clk_sum2 pulse(0 {vdd} 4.825u 1n 1n 24n 50n 22)
-vclk4 clk_sum4 clk_sum3 pulse(0 {vdd} 6.425u 1n 1n 24n 50n 22)
-vclk5 clk_raw clk_sum4 pulse(0 {vdd} 9.825u 1n 1n 24n 50n 22)
-xclkbuf clk_raw 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+xclk0 clk_sum0 0 tester_burst start=0.125u count=22
+xclk1 clk_sum1 clk_sum0 tester_burst start=1.625u count=22
+xclk2 clk_sum2 clk_sum1 tester_burst start=3.225u count=22
+xclk3 clk_sum3 clk_sum2 tester_burst start=4.825u count=22
+xclk4 clk_sum4 clk_sum3 tester_burst start=6.425u count=22
+xclk5 clk_raw clk_sum4 tester_burst start=9.825u count=22
 
 * RESET, KEY AND STATE
-* Each input reaches the controller through a kit buffer for real edges.
 * key: 4'h5 (wrong), 4'hA from 1.6 us, 4'h0 (lock) from 9.8 us
 * state: 01 (A), 00 (park) from 3.2 us, 10 (B) from 4.8 us, 11 from 6.4 us
 vrst rst_d 0 pwl(0 0 0.3u 0 0.301u {vdd})
@@ -42,30 +39,31 @@ vkey1 key1_d 0 pwl(0 0 1.6u 0 1.601u {vdd} 9.8u {vdd} 9.801u 0)
 vkey0 key0_d 0 pwl(0 {vdd} 1.6u {vdd} 1.601u 0)
 vstate1 state1_d 0 pwl(0 0 4.8u 0 4.801u {vdd})
 vstate0 state0_d 0 pwl(0 {vdd} 3.2u {vdd} 3.201u 0 6.4u 0 6.401u {vdd})
-xbrst rst_d 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
-xbkey3 key3_d 0 0 vdrv vdrv key3 sky130_fd_sc_hd__buf_2
-xbkey2 key2_d 0 0 vdrv vdrv key2 sky130_fd_sc_hd__buf_2
-xbkey1 key1_d 0 0 vdrv vdrv key1 sky130_fd_sc_hd__buf_2
-xbkey0 key0_d 0 0 vdrv vdrv key0 sky130_fd_sc_hd__buf_2
-xbstate1 state1_d 0 0 vdrv vdrv state1 sky130_fd_sc_hd__buf_2
-xbstate0 state0_d 0 0 vdrv vdrv state0 sky130_fd_sc_hd__buf_2
 
-* DEVICE UNDER TEST
-xdut vddio vcore 0 pad in_a in_b clk rst_n key3 key2 key1 key0 state1 state0 joitap
+* TESTER BUFFERS AND DEVICE UNDER TEST
+.include $ROOT/benches/tester.inc
 
 .tran 0.2n 11.4u 0 5n
 
 .control
 set num_threads=1
-save v(pad) v(vddio) v(src_a) v(src_b) i(vvddio) i(vvcore) i(vsrc_a) i(vsrc_b)
-+ v(xdut.gn_a) v(xdut.gp_a) v(xdut.sh_a) v(xdut.gn_b) v(xdut.gp_b) v(xdut.sh_b) v(xdut.sh_p)
+set dut = xdut.xana
+save v(pad) v(vddio) v(vcore) v(src_a) v(src_b) i(vvddio) i(vvcore) i(vsrc_a) i(vsrc_b)
++ v(xdut.xana.gn_a) v(xdut.xana.gp_a) v(xdut.xana.gp2_a) v(xdut.xana.sh_a)
++ v(xdut.xana.gn_b) v(xdut.xana.gp_b) v(xdut.xana.gp2_b) v(xdut.xana.sh_b) v(xdut.xana.sh_p)
++ v(xdut.xana.com) v(xdut.xana.xbbm.hold_g) v(xdut.xana.xbbm.cont) v(xdut.xana.xbbm.cont_n)
++ v(xdut.xana.xbbm.pu2_a) v(xdut.xana.xbbm.pu2_b) v(xdut.xana.xbbm.gpa_pre) v(xdut.xana.xbbm.gpb_pre)
++ v(xdut.xana.xbbm.xsgp2a.s) v(xdut.xana.xbbm.xsgp2b.s)
 run
 
 * SWITCH STATES BY THE 0.4 V RULE
+* TG2's pfet gate is held against the higher of VDDIO and COM.
 let vio = v(vddio)
-let made_a = (v(xdut.gn_a) gt 0.4) or (v(xdut.gp_a) lt vio - 0.4)
-let made_b = (v(xdut.gn_b) gt 0.4) or (v(xdut.gp_b) lt vio - 0.4)
-let made_shunt = (v(xdut.sh_a) gt 0.4) or (v(xdut.sh_b) gt 0.4) or (v(xdut.sh_p) gt 0.4)
+let com = v(xdut.xana.com)
+let top = (vio + com + abs(vio - com)) / 2
+let made_a = (v(xdut.xana.gn_a) gt 0.4) or (v(xdut.xana.gp_a) lt vio - 0.4) or (v(xdut.xana.gp2_a) lt top - 0.4)
+let made_b = (v(xdut.xana.gn_b) gt 0.4) or (v(xdut.xana.gp_b) lt vio - 0.4) or (v(xdut.xana.gp2_b) lt top - 0.4)
+let made_shunt = (v(xdut.xana.sh_a) gt 0.4) or (v(xdut.xana.sh_b) gt 0.4) or (v(xdut.xana.sh_p) gt 0.4)
 
 * WINDOWS WHERE A THROW MAY BE MADE
 * Each window opens with its request and closes 0.8 us after the next one, which
@@ -143,6 +141,14 @@ end
 if abs(pad_relocked) gt 0.01
   let fails = fails + 1
 end
-print fails idle_ua cont_input_ua
+* GATE-TO-CHANNEL VOLTAGE OF THE GP2 DRIVE
+* Taken while the tester forces the pad. Outside continuity the drive is
+* rail-to-rail logic at VDDIO, whose switching edges ring some tens of mV
+* past the rails.
+set stress_from = 7.6u
+set stress_to = 9.8u
+.include $ROOT/benches/drive_stress.inc
+
+print fails idle_ua cont_input_ua drive_stress_v
 .endc
 .end

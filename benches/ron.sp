@@ -1,22 +1,7 @@
 Joitap on-path resistance, internal node to pad, both throws
 
-* SUPPLIES
-vvcore vcore 0 {vdd}
-vvddio vddio 0 {vddio}
-
-* STATIC CODE
-* k0 high closes throw A, k1 high closes throw B; set in .control
-vk0 k0_src 0 0
-rk0 k0_src k0 100
-vk1 k1_src 0 0
-rk1 k1_src k1 100
-
-* DEVICE UNDER TEST
-xls0 k0 vlow c0 vcore vddio 0 joitap_ls
-xls1 k1 vlow c1 vcore vddio 0 joitap_ls
-xbbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_bbm
-xcore in_a in_b pad gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio 0 joitap_core
-xesd pad vddio 0 joitap_esd
+.param code0=0 code1=0
+.include $ROOT/benches/static.inc
 
 * SOURCES AND PAD LOAD
 vsrc_a src_a 0 1
@@ -38,8 +23,8 @@ op
 let vtop = v(vddio) - 0.2
 let vhalf = v(vddio)/2
 let vcode = v(vcore)
-let points = floor((vtop - 0.2)/0.01 + 0.5) + 1
-let imid = floor((vhalf - 0.2)/0.01 + 0.5)
+let points = floor((vtop - 0.2)/0.02 + 0.5) + 1
+let imid = floor((vhalf - 0.2)/0.02 + 0.5)
 set vtop = "$&vtop"
 set vhalf = "$&vhalf"
 set vcode = "$&vcode"
@@ -51,10 +36,10 @@ alter vk0 dc = $vcode
 alter vk1 dc = 0
 alter vsrc_b dc = $vhalf
 alter itest dc = -10u
-dc vsrc_a 0.2 $vtop 0.01
+dc vsrc_a 0.2 $vtop 0.02
 set low = $curplot
 alter itest dc = 10u
-dc vsrc_a 0.2 $vtop 0.01
+dc vsrc_a 0.2 $vtop 0.02
 let ron_a = ((v(in_a) - v(pad)) - ({$low}.v(in_a) - {$low}.v(pad))) / (({$low}.v(in_a) - v(in_a))/1k)
 let count_a = length(ron_a)
 let min_a = vecmin(ron_a)
@@ -70,10 +55,10 @@ alter vk0 dc = 0
 alter vk1 dc = $vcode
 alter vsrc_a dc = $vhalf
 alter itest dc = -10u
-dc vsrc_b 0.2 $vtop 0.01
+dc vsrc_b 0.2 $vtop 0.02
 set low = $curplot
 alter itest dc = 10u
-dc vsrc_b 0.2 $vtop 0.01
+dc vsrc_b 0.2 $vtop 0.02
 let ron_b = ((v(in_b) - v(pad)) - ({$low}.v(in_b) - {$low}.v(pad))) / (({$low}.v(in_b) - v(in_b))/1k)
 let count_b = length(ron_b)
 let min_b = vecmin(ron_b)

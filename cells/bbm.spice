@@ -1,3 +1,5 @@
+.include vdet.spice
+
 * GATES
 * Junction areas and perimeters follow the kit's generators: per finger of
 * width f = w/nf, each diffusion strip is f*0.29 um^2 and 2*(f+0.29) um round.
@@ -62,6 +64,27 @@ xpa2 top a2 vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 xpb y b top vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpa1
 .ends joitap_bbm_aoi21
 
+* Sense of a gate line that can rise above VDDIO (gp2 in continuity). The
+* nfet passes the line only up to VDDIO less its threshold, and the keeper
+* restores the rest while the line reads off, so no gate sees more than VDDIO.
+.subckt joitap_bbm_sense_over a y vddio vss
+xpass a vddio s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8x the keeper's W/L, so a falling line wins
+xkeep s y vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: only lifts the last threshold
+xsense s y vddio vss joitap_bbm_sense_high
+.ends joitap_bbm_sense_over
+
+* Weak hold of gp2 in continuity: 120 um of pfet, gate at VCORE, under a
+* microampere at 5.5 V. The COM switch and coupling lift gp2 against it once
+* COM passes VDDIO, so it must stay this weak.
+.subckt joitap_bbm_hold d g s vddio
+xp1 m1 g s vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see above
+xp2 m2 g m1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp3 m3 g m2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp4 m4 g m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp5 m5 g m4 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp6 d g m5 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+.ends joitap_bbm_hold
+
 * Make delay: y follows a rising edge of a after the delay and a falling edge
 * at once, so a request shorter than the delay never reaches the output and
 * a drop restarts the full delay. Each stage is starved on its slow edge by
@@ -77,37 +100,10 @@ xfn2 y n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xc1
 .ends joitap_bbm_delay
 
-* Five 20 um pfets in series, gates on VSS; tap is two devices below s.
-.subckt joitap_bbm_pullup d s tap vddio vss
-xp1 m1 vss s vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest binned length: 100 um a block sets the detector's current
-xp2 tap vss m1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp3 m3 vss tap vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp4 m4 vss m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp5 d vss m4 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-.ends joitap_bbm_pullup
-
-.subckt joitap_bbm c0 c1 vcore vlow gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio vss
+.subckt joitap_bbm c0 c1 vcore vlow com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vss
 
 * VCORE DETECTOR
-* A 500 um pfet chain sources about 60 nA into sense; a 35 um nfet gated by
-* VCORE sinks it once VCORE passes about 1.15 V. The nfet's current near that
-* point barely moves with temperature, and the sense inverter trips about
-* 1.2 V below VDDIO, where the chain is out of saturation and its current
-* grows with VDDIO only linearly.
-xpu1 sense p1 unused1 vddio vss joitap_bbm_pullup
-xpu2 p1 p2 unused2 vddio vss joitap_bbm_pullup
-xpu3 p2 p3 unused3 vddio vss joitap_bbm_pullup
-xpu4 p3 p4 unused4 vddio vss joitap_bbm_pullup
-xpu5 p4 vddio tap vddio vss joitap_bbm_pullup
-xhys tap good vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch: shorts 40 um of the chain while VCORE is absent, for hysteresis
-xdn1 sense vcore dmid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 um in all: trips near the zero-temperature-coefficient bias
-xdn2 dmid vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xdn1
-* The chain alone can't follow a fast VDDIO ramp, so the coupling capacitor
-* carries sense up with VDDIO and park holds while VCORE is absent.
-xcup sense vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF: several times the sense node's own load
-xsnp good sense vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20x the nfet's W/L: trips about 1.2 V below VDDIO
-xsnn good sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, see above
-xlow good vlow vddio vss joitap_bbm_inv wn=0.84 wp=2 $ drives both shifters' clr and the decoder
+xdet vcore vlow vddio vss joitap_vdet
 xok vlow vok vddio vss joitap_bbm_inv wn=0.42 wp=1 $ decoder load only
 
 * DECODER
@@ -117,16 +113,26 @@ xwa c0 c1b vok want_an vddio vss joitap_bbm_nand3
 xwb c0b c1 vok want_bn vddio vss joitap_bbm_nand3
 xnone c0 c1 none vddio vss joitap_bbm_nor2
 xwp none vlow want_pn vddio vss joitap_bbm_nor2
+xwc c0 c1 vok cont_n vddio vss joitap_bbm_nand3
+xcont cont_n cont vddio vss joitap_bbm_inv wn=0.42 wp=1 $ hold gate switches and the delay
+* The gp2 pull-ups let go only a make delay into continuity, so a throw that
+* was closed when the code jumped to 11 still opens at once.
+xdcont cont cont_late vddio vss joitap_bbm_delay
+xicont cont_late cont_late_n vddio vss joitap_bbm_inv wn=0.42 wp=1 $ two gate loads
 
 * GATE LINE SENSING
 xsgna gn_a gna_off vddio vss joitap_bbm_sense_low
 xsgpa gp_a gpa_on vddio vss joitap_bbm_sense_high
 xigpa gpa_on gpa_off vddio vss joitap_bbm_inv wn=0.42 wp=1 $ one gate load
-xona gna_off gpa_off a_on vddio vss joitap_bbm_nand2
+xsgp2a gp2_a gp2a_on vddio vss joitap_bbm_sense_over
+xigp2a gp2a_on gp2a_off vddio vss joitap_bbm_inv wn=0.42 wp=1 $ one gate load
+xona gna_off gpa_off gp2a_off a_on vddio vss joitap_bbm_nand3
 xsgnb gn_b gnb_off vddio vss joitap_bbm_sense_low
 xsgpb gp_b gpb_on vddio vss joitap_bbm_sense_high
 xigpb gpb_on gpb_off vddio vss joitap_bbm_inv wn=0.42 wp=1 $ one gate load
-xonb gnb_off gpb_off b_on vddio vss joitap_bbm_nand2
+xsgp2b gp2_b gp2b_on vddio vss joitap_bbm_sense_over
+xigp2b gp2b_on gp2b_off vddio vss joitap_bbm_inv wn=0.42 wp=1 $ one gate load
+xonb gnb_off gpb_off gp2b_off b_on vddio vss joitap_bbm_nand3
 xssa sh_a sha_off vddio vss joitap_bbm_sense_low
 xssb sh_b shb_off vddio vss joitap_bbm_sense_low
 xssp sh_p shp_off vddio vss joitap_bbm_sense_low
@@ -168,6 +174,32 @@ xgpb gpb_pre gp_b vddio vss joitap_bbm_inv wn=1.5 wp=3 $ as xgpa
 * VDDIO while VCORE is absent.
 xcpa gp_a vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: with the throw's own coupling, 0.2 V behind at 1 V
 xcpb gp_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
+* TG2 PFET GATE LINES
+* gp2 follows gp in every state but continuity. There its pull-up and
+* pull-down are both off, the weak hold keeps it at VDDIO, and a pfet from
+* COM with its gate on VDDIO takes it up with COM once COM rises above
+* VDDIO. That pfet sees COM's own bias, so it conducts whenever TG2's pfet
+* would, and it lifts gp2 out of TG2's reach. Every device on gp2 or COM has
+* its gate within 5.5 V of its channel at COM = VDDIO + 0.93 V or -0.75 V.
+* A forced +100 uA takes COM above VDDIO in about 50 ns, faster than the
+* switch alone can follow, so gp2 is also coupled to COM and has no
+* capacitor to VDDIO. Its pfet junctions and TG2's gate over the n-well carry
+* it up at power-up.
+xhga hold_g cont vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VDDIO: hold off
+xhgb hold_g cont_n vcore vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VCORE in continuity; a pfet passes VCORE whole
+xpua make_an cont_late_n pu2_a vddio vss joitap_bbm_nand2
+xp2ua gp2_a pu2_a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xgpa's pfet
+xp2da gp2_a gpa_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xgpa's nfet
+xp2ha gp2_a hold_g vddio vddio joitap_bbm_hold
+xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: half of gp2 follows a fast COM edge; the drivers hold it against a throw change
+xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lifts gp2 within 0.13 V of COM at +100 uA; l=1 keeps its leakage at 125 C off the pad
+xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
+xp2ub gp2_b pu2_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
+xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
+xp2hb gp2_b hold_g vddio vddio joitap_bbm_hold
+xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcb2a
+xp2sb gp2_b vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
+
 xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=1 $ 0.05 pF in about 2 ns at 3.3 V
 xshb make_sbn sh_b vddio vss joitap_bbm_inv wn=0.5 wp=1 $ as xsha
 xshp make_spn sh_p vddio vss joitap_bbm_inv wn=0.84 wp=2 $ 0.1 pF in about 2 ns at 3.3 V

@@ -1,10 +1,10 @@
 .include throw.spice
 
-.subckt joitap_core in_a in_b pad gn_a gp_a sh_a gn_b gp_b sh_b sh_p vddio vss
+.subckt joitap_core in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vss
 
 * THROWS
-xthrow_a in_a com gn_a gp_a sh_a vddio vss joitap_throw
-xthrow_b in_b com gn_b gp_b sh_b vddio vss joitap_throw
+xthrow_a in_a com mid_a gn_a gp_a gp2_a sh_a vddio vss joitap_throw
+xthrow_b in_b com mid_b gn_b gp_b gp2_b sh_b vddio vss joitap_throw
 
 * SERIES RESISTOR
 xrs0 com pad vss sky130_fd_pr__res_high_po w=5.73 l=5.8 $ 400 ohm a leg with its head, 444 at res high and cold
@@ -13,10 +13,5 @@ xrs1 com pad vss sky130_fd_pr__res_high_po w=5.73 l=5.8 $ second leg: 200 ohm to
 * PAD SHUNT
 * Drain (two strips of w/nf*0.29 um^2) at the pad, source (three strips) at VSS.
 xpsh pad sh_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 260 ohm (10 pF in 2.6 ns); l=1 cuts its off current at 125 C sevenfold against l=0.5
-
-* WIRE LOADS
-* Estimated wire loads, to be removed once the core is drawn.
-ccom com vss 25f
-csh_p sh_p vss 5f
 
 .ends joitap_core

@@ -178,3 +178,71 @@ more cases. Each was checked against the circuits as built.
        change to B, so TG2 is not made to close ahead of TG1.
      - change bench figure npn_peak_ma; the current report, not built yet
        (listed in signoff/pending)
+
+Review of the continuity drive
+------------------------------
+
+The second revision gave TG2's pfet a gate line of its own (gp2) and moved
+the junction devices that extraction cannot see into the top cell. One more
+reading of that revision, with short ngspice checks on copies of the cells,
+found six cases. A drive that tracks the higher of VDDIO and COM with a
+cross-coupled pair was rejected on V1 to V3 before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - B to A with IN_B at VDDIO - 0.2 V: a gp2 fed from a tracking well
+       stalls near 2 V at ss_cold_3v0 while the shunts make, and no
+       interlock or bench sees it.
+     - serious
+     - gp2 has the same pull-up and pull-down as gp, driven hard to VDDIO in
+       every state but continuity. The interlock senses gp2 through a pass
+       nfet and keeper, so its gates never see COM above VDDIO, and every
+       bench counts TG2's pfet as made when gp2 is more than 0.4 V below the
+       higher of VDDIO and COM.
+     - change and change50 benches (bbm_gap rows), startup rows, drive bench
+   * - V2
+     - Continuity with the pad held at VDDIO at 125 C: a floating gate and
+       well sag under leakage and TG2 turns on.
+     - serious
+     - The n-well stays at VDDIO. In continuity a 60 um pfet chain with its
+       gate at VCORE holds gp2 at VDDIO, and a 10 um pfet from COM with its
+       gate on VDDIO lifts gp2 with COM once COM passes VDDIO. That pfet has
+       TG2's own bias, so it conducts whenever TG2 would.
+     - leak bench top point; cont bench (settled operating points and a
+       1 ms hold); mux figure cont_input_ua
+   * - V3
+     - VDDIO 5.5 V, continuity: a pfet with its gate on COM or a pull-up with
+       its gate at 0 V sees 6.0 to 6.4 V from gate to channel.
+     - serious
+     - No gp2 device has a gate on COM; the gates that face COM or gp2 sit at
+       VDDIO, VCORE or the decoder's levels, and the pull-up lets go of gp2
+       in continuity.
+     - mux figure drive_stress_v and the row continuity_drive_stress;
+       cont bench figure cont_stress_v
+   * - V4
+     - The npn's emitter is COM, which was no port of the core, so an
+       extracted netlist drops it silently; the npn at TG1's n+ was missing.
+     - serious
+     - com, mid_a and mid_b are labelled ports of the drawn core. The top
+       holds the p-well diodes and six kit npn units at each drawn n+ drain,
+       at COM and at each input. No deck names a net inside the core.
+     - LVS of the core (core configuration); change figure npn_peak_ma
+   * - V5
+     - A make at the top of the range pumps a tracking well above VDDIO and
+       raises the on-resistance.
+     - minor
+     - Removed by V2: the n-well stays at VDDIO.
+     - ron bench
+   * - V6
+     - A sagging tracking well of the open throw raises the DC error.
+     - minor
+     - Removed by V2.
+     - dcerr bench

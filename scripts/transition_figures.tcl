@@ -43,7 +43,9 @@ proc column {columns name} {
 
 # SWITCH MARGINS
 # A switch is made when its margin is positive: an NMOS gate more than 0.4 V
-# above VSS, a PMOS gate more than 0.4 V below VDDIO. A TG is made when either is.
+# above VSS, a PMOS gate more than 0.4 V below VDDIO. TG2's PMOS faces COM,
+# so its gate is held against the higher of VDDIO and COM. A throw is made
+# when any of its gates is.
 
 proc margin_nmos {gate} {
     set result {}
@@ -51,10 +53,10 @@ proc margin_nmos {gate} {
     return $result
 }
 
-proc margin_tg {gate_n gate_p supply} {
+proc margin_throw {gate_n gate_p gate_p2 supply com} {
     set result {}
-    foreach n $gate_n p $gate_p vio $supply {
-        lappend result [expr {max($n - 0.4, ($vio - 0.4) - $p)}]
+    foreach n $gate_n p $gate_p p2 $gate_p2 vio $supply c $com {
+        lappend result [expr {max($n - 0.4, ($vio - 0.4) - $p, (max($vio, $c) - 0.4) - $p2)}]
     }
     return $result
 }
@@ -107,6 +109,36 @@ proc pair_gaps {times first second} {
     return $gaps
 }
 
+# PAD AT EACH MAKE
+# The pad voltage at the instant each throw makes; after park it should sit
+# at VSS.
+
+proc sample_at {times values instant} {
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t $times v $values {
+        if {$t >= $instant} {
+            if {$t == $previous_t} { return $v }
+            return [expr {$previous_v + ($v - $previous_v) * ($instant - $previous_t) / ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $previous_v
+}
+
+proc pad_at_makes {times pad margins} {
+    set worst {}
+    foreach margin $margins {
+        lassign [edges $times $margin] makes breaks
+        foreach make $makes {
+            set value [expr {abs([sample_at $times $pad $make])}]
+            if {$worst eq "" || $value > $worst} { set worst $value }
+        }
+    }
+    return $worst
+}
+
 # SETTLING
 # From the select edge until the pad stays within 0.1 % of its value 2 us later.
 
@@ -131,20 +163,24 @@ proc settle_time {times pad edge} {
 proc main {argv} {
     set path ""
     set settle_edges {}
-    foreach {option value} $argv {
+    set pad_makes 0
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv option]
         switch -- $option {
-            --file { set path $value }
-            --settle { set settle_edges [split $value ,] }
+            --file { set argv [lassign $argv path] }
+            --settle { set argv [lassign $argv value]; set settle_edges [split $value ,] }
+            --pad-at-makes { set pad_makes 1 }
             default { fail "unknown option '$option'" }
         }
     }
-    if {$path eq ""} { fail "usage: transition_figures.tcl --file RECORD ?--settle T1,T2,...?" }
+    if {$path eq ""} { fail "usage: transition_figures.tcl --file RECORD ?--settle T1,T2,...? ?--pad-at-makes?" }
 
     set columns [read_table $path]
     set times [column $columns time]
     set supply [column $columns vddio]
-    set tg_a [margin_tg [column $columns gn_a] [column $columns gp_a] $supply]
-    set tg_b [margin_tg [column $columns gn_b] [column $columns gp_b] $supply]
+    set com [column $columns com]
+    set tg_a [margin_throw [column $columns gn_a] [column $columns gp_a] [column $columns gp2_a] $supply $com]
+    set tg_b [margin_throw [column $columns gn_b] [column $columns gp_b] [column $columns gp2_b] $supply $com]
     set shunt_a [margin_nmos [column $columns sh_a]]
     set shunt_b [margin_nmos [column $columns sh_b]]
     set shunt_pad [margin_nmos [column $columns sh_p]]
@@ -166,6 +202,12 @@ proc main {argv} {
     }
     if {[llength $all_gaps] == 0} { fail "no break-before-make event in $path" }
     lappend report [format "bbm_gap_ns = %.4f" [expr {[tcl::mathfunc::min {*}$all_gaps] * 1e9}]]
+
+    if {$pad_makes} {
+        set pad_make [pad_at_makes $times [column $columns pad] [list $tg_a $tg_b]]
+        if {$pad_make eq ""} { fail "no throw makes in $path" }
+        lappend report [format "pad_make_mv = %.3f" [expr {$pad_make * 1e3}]]
+    }
 
     if {[llength $settle_edges] > 0} {
         set pad [column $columns pad]

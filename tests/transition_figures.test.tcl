@@ -52,6 +52,18 @@ expect_figure "least gap, a smaller" [list --file $cases/gaps_a7_b12.txt] bbm_ga
 # OVERLAP IS NEGATIVE
 expect_figure "overlap" [list --file $cases/gaps_overlap.txt] bbm_gap_ns -5.0 0.01
 
+# TG2'S PFET AGAINST COM
+# gp2 held at VDDIO while COM rises 0.8 V above it counts as made; gp2 that
+# follows COM does not.
+expect_figure "gp2 behind COM" [list --file $cases/gp2_lag.txt] gap_tg_b_shunt_b_ns 7.0 0.01
+expect_figure "gp2 with COM" [list --file $cases/gp2_follow.txt] bbm_gap_ns 12.0 0.01
+
+# PAD AT EACH MAKE
+# -7 mV at the first make and 4 mV at the second, then 4 mV and 7 mV: the
+# worst magnitude either way, read between samples.
+expect_figure "pad at make, worst first" [list --file $cases/pad_make_a7.txt --pad-at-makes] pad_make_mv 7.0 0.01
+expect_figure "pad at make, worst last" [list --file $cases/pad_make_b7.txt --pad-at-makes] pad_make_mv 7.0 0.01
+
 # SETTLING
 expect_figure "settling" [list --file $cases/settle_300ns.txt --settle 0] settle_ns 300.0 0.01
 
@@ -62,6 +74,7 @@ expect_error "missing column" [list --file $cases/missing_column.txt]
 expect_error "no event" [list --file $cases/no_event.txt]
 expect_error "record too short to settle" [list --file $cases/gaps_a12_b7.txt --settle 0]
 expect_error "no record named" [list --settle 0]
+expect_error "no throw makes" [list --file $cases/gaps_overlap.txt --pad-at-makes]
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,31 @@
+* Largest gate-to-channel voltage of the gp2 drive: a pfet's gate against
+* the higher of its two terminals, an nfet's against the lower. The deck
+* sets dut to the hierarchy that holds the core and the driver, and may set
+* stress_from and stress_to to take a window of a transient.
+let s_vio = v(vddio)
+let s_mask = 0 * s_vio + 1
+if $?stress_from
+  let s_mask = (time ge $stress_from) and (time lt $stress_to)
+end
+let s_vcore = v(vcore)
+let s_com = v({$dut}.com)
+let s_zero = 0 * s_vio
+let s_hold = v({$dut}.xbbm.hold_g)
+let s_cont = v({$dut}.xbbm.cont)
+let s_contn = v({$dut}.xbbm.cont_n)
+let s_hgup = ((s_vio + s_hold + abs(s_vio - s_hold)) / 2 - s_cont) * s_mask
+let s_hgcore = ((s_vcore + s_hold + abs(s_vcore - s_hold)) / 2 - s_contn) * s_mask
+let drive_stress_v = max(vecmax(s_hgup), vecmax(s_hgcore))
+foreach side a b
+  let s_gp2 = v({$dut}.gp2_$side)
+  let s_top = (s_vio + s_gp2 + abs(s_vio - s_gp2)) / 2
+  let s_low = (s_gp2 + s_zero - abs(s_gp2 - s_zero)) / 2
+  let s_sense = v({$dut}.xbbm.xsgp2{$side}.s)
+  let s_switch = ((s_com + s_gp2 + abs(s_com - s_gp2)) / 2 - s_vio) * s_mask
+  let s_up = (s_top - v({$dut}.xbbm.pu2_$side)) * s_mask
+  let s_down = (v({$dut}.xbbm.gp{$side}_pre) - s_low) * s_mask
+  let s_keep = (s_top - s_hold) * s_mask
+  let s_pass = (s_vio - (s_gp2 + s_sense - abs(s_gp2 - s_sense)) / 2) * s_mask
+  let s_worst = max(max(max(vecmax(s_switch), vecmax(s_up)), max(vecmax(s_down), vecmax(s_keep))), vecmax(s_pass))
+  let drive_stress_v = max(drive_stress_v, s_worst)
+end

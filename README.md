@@ -10,10 +10,10 @@ built from 5 V devices that hold from VDDIO 3.0 to 5.5 V, VCORE 1.62 to
 ```
  CLK RST_N KEY[3:0] STATE[1:0]          VCORE | VDDIO
         |                                     |
-  +------------+ code[1:0]  +----------+ c0,c1  +------------------+ gn_a gp_a sh_a
+  +------------+ code[1:0]  +----------+ c0,c1  +------------------+ gn gp gp2 sh (a, b)
   | joitap_ctrl|----------->| 2 x      |------->| joitap_bbm       |----------------+
-  | (hd cells) |            | joitap_ls|<-vlow--| decode + BBM     | gn_b gp_b sh_b |
-  +------------+            +----------+        | VCORE-absent     | sh_p           |
+  | (hd cells) |            | joitap_ls|<-vlow--| decode + BBM     | sh_p           |
+  +------------+            +----------+        | VCORE-absent     |<-- COM         |
                                                 +------------------+                v
  IN_A --[TG1a]--ma--[TG2a]--+                    +-------------------- joitap_core -+
          shunt a: ma to VSS |                    | 2 x joitap_throw, pad shunt,     |
@@ -30,6 +30,15 @@ zero-bias value at mid-scale, where at ss_cold_3v0 neither device would
 conduct with its body at a rail. The 2-bit code is decoded after the level
 shifters, from one wire of each, so no code, shifter glitch or power-up value
 can close both throws.
+
+TG2's PMOS faces COM, which a tester drives a diode drop above VDDIO in
+continuity. It has a gate line of its own, gp2, driven like TG1's gp in every
+other state. In continuity a weak PMOS chain holds gp2 at VDDIO, and a PMOS
+from COM with its gate on VDDIO, biased exactly as TG2's PMOS, lifts gp2 with
+COM once COM passes VDDIO, so TG2 cannot turn on whatever the tester does.
+The p-well diodes and the vertical NPN of each n+ drain in an isolated p-well
+are not extracted, so they sit in the top cell on the core's ports com,
+mid_a and mid_b.
 
 ## States
 
@@ -76,10 +85,10 @@ every open item is in signoff/pending.
 
 ## Known limits
 
-- In continuity with +100 uA forced, the pad sits about 0.75 V above VDDIO and
-  TG2's PMOS conducts, so 16 to 75 uA of the forced current flows into IN_A
-  and IN_B. With -100 uA the inputs carry about 0.1 uA, so the continuity
-  test should force current out of the pad until this is fixed.
+- In continuity with +100 uA forced, COM sits 0.5 to 0.93 V above VDDIO, so
+  the p+ of TG2's PMOS at COM is forward biased into its n-well. Its channel
+  stays off, but the lateral PNP from that p+ to the p+ at mid is in no
+  model of the kit and is not simulated.
 - On a fast VDDIO ramp (0.27 V/us) with VCORE absent, the VCORE-absent flag
   drops for about 10 us at ff_hot_5v5. Park still holds because the shifter
   latches are already cleared.

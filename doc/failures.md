@@ -26,10 +26,24 @@ gate lines at their continuity levels:
 | 3000 um^2 | 0.67 V | 9.5 uA |
 
 A larger up diode only moves the pad by the diode's slope, and costs pad
-capacitance and hot leakage, so it was not adopted. The fix has to keep TG2's
-PMOS off while COM is above VDDIO, for example by a gate and n-well that
-track the higher of VDDIO and COM, which the power-down-tolerant pad needs too.
-Until then the row continuity_input_current stays open in signoff/pending.
+capacitance and hot leakage, so it was not adopted. A gate and n-well that
+track the higher of VDDIO and COM through a cross-coupled pair were rejected
+on review before they were built: the pair floats where COM is near VDDIO,
+stalls the opening of a throw at the top of the range, and puts 6 V across
+gate oxide.
+
+The fix gives TG2's PMOS a gate line of its own, gp2, with the same driver
+as gp in every state but continuity. In continuity the pull-ups let go (a
+make delay after the code arrives), a 60 um PMOS chain with its gate at
+VCORE holds gp2 at VDDIO, and a PMOS from COM with its gate on VDDIO lifts
+gp2 with COM once COM passes VDDIO. That PMOS has TG2's own bias, so it
+conducts whenever TG2 would, and the weak hold lets it win. In the cont
+bench (operating points and a 1 ms hold, both polarities, inputs at 0.2 V
+and VDDIO - 0.2 V) the inputs now carry 8 nA at ss_cold_3v0 to 0.84 uA at
+ff_hot_5v5, against 15.6 to 75.5 uA before, and gp2 stays within 0.13 V of
+COM. The first COM switch (w = 20 um, l = 0.5 um) raised the pad leakage at
+ff_hot_5v5 from 9.49 to 10.55 nA at 0 V on the pad; w = 10 um, l = 1 um
+gives 9.67 nA and still holds gp2 within 0.13 V of COM at ss_cold_5v5.
 
 ## Whole-mux benches ran out of time
 
@@ -119,3 +133,21 @@ at ss_cold_5v5 the flag releases only once VCORE has reached 1.62 V, which the
 startup figure release_mv reads as 1620 mV. Slower ramps (10 ms) give release
 thresholds from 1.13 to 1.45 V over the corners (detector check outside the
 corner runs). The flag must hold on the fast ramp too; this stays open.
+
+## A direct change to continuity left a throw closed
+
+With the gp2 pull-ups released as soon as the decoder saw code 11, a change
+from 01 straight to 11 (which the drive bench makes, although the controller
+always parks first) left gp2 of throw A at VSS, held up only by the weak
+hold: TG2 stayed made for microseconds and the drive bench counted two
+wrong states at ff_cold_5v5. The release now waits for a make delay, so the
+pull-up opens the throw first. The drive bench reads no wrong state.
+
+## Whole-mux runs doubled in time with the buffers' supply moved
+
+Moving the tester's input buffers into a shared include put the 1.8 V
+supply of those buffers after the controller in the netlist. ngspice then
+took 10,100 Newton iterations for the first microsecond of the mux bench
+against 5,400 before, on the same circuit with the same operating point, and
+the mux bench ran past its 15 minutes at tt. The supply is defined again
+ahead of the circuit in each deck, which restores 5,400.
