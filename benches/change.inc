@@ -18,15 +18,15 @@ cpad pad 0 10p
 rpad pad 0 10meg
 
 * CLOCK BURSTS
-* The deck sets clock_period. Each burst starts on a rising edge 102 ns
-* before its STATE edge, so STATE moves 2 ns after an edge at 20 and at
-* 50 MHz and the controller waits the longest for it.
-xclk0 clk_sum0 0 tester_burst start=0.125u period={clock_period} count={floor(1.1u/clock_period+0.5)}
-xclk1 clk_sum1 clk_sum0 tester_burst start=1.925u period={clock_period} count={floor(1.2u/clock_period+0.5)}
-xclk2 clk_sum2 clk_sum1 tester_burst start=4.425u period={clock_period} count={floor(1.2u/clock_period+0.5)}
-xclk3 clk_sum3 clk_sum2 tester_burst start=6.925u period={clock_period} count={floor(0.9u/clock_period+0.5)}
-xclk4 clk_sum4 clk_sum3 tester_burst start=7.925u period={clock_period} count={floor(0.9u/clock_period+0.5)}
-xclk5 clk_raw clk_sum4 tester_burst start=8.925u period={clock_period} count={floor(0.9u/clock_period+0.5)}
+* The deck sets clock_period and the burst lengths. Bursts 1 to 5 start on a
+* rising edge 102 ns before their STATE edge, so STATE moves 2 ns after an
+* edge at 20 and at 50 MHz and the controller waits the longest for it.
+xclk0 clk_sum0 0 tester_burst start=0.125u period={clock_period} count={floor(burst_first/clock_period+0.5)}
+xclk1 clk_sum1 clk_sum0 tester_burst start=1.925u period={clock_period} count={floor(burst_throw/clock_period+0.5)}
+xclk2 clk_sum2 clk_sum1 tester_burst start=4.425u period={clock_period} count={floor(burst_throw/clock_period+0.5)}
+xclk3 clk_sum3 clk_sum2 tester_burst start=6.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
+xclk4 clk_sum4 clk_sum3 tester_burst start=7.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
+xclk5 clk_raw clk_sum4 tester_burst start=8.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
 
 * RESET, KEY AND STATE
 * key 4'hA throughout; state: 01 (A), 10 (B) at 2.027 us, 01 at 4.527 us,

@@ -26,6 +26,12 @@ foreach side a b
   let s_down = (v({$dut}.xbbm.gp{$side}_pre) - s_low) * s_mask
   let s_keep = (s_top - s_hold) * s_mask
   let s_pass = (s_vio - (s_gp2 + s_sense - abs(s_gp2 - s_sense)) / 2) * s_mask
+  let s_kick = v({$dut}.xbbm.xp2f{$side}.kick)
+  let s_top2 = v({$dut}.xbbm.xp2f{$side}.top)
+  let s_en = ((s_vio + s_top2 + abs(s_vio - s_top2)) / 2 - s_hold) * s_mask
+  let s_assist = ((s_top2 + s_gp2 + abs(s_top2 - s_gp2)) / 2 - s_kick) * s_mask
+  let s_clamp = ((s_kick + s_gp2 + abs(s_kick - s_gp2)) / 2 - s_gp2) * s_mask
   let s_worst = max(max(max(vecmax(s_switch), vecmax(s_up)), max(vecmax(s_down), vecmax(s_keep))), vecmax(s_pass))
+  let s_worst = max(s_worst, max(max(vecmax(s_en), vecmax(s_assist)), vecmax(s_clamp)))
   let drive_stress_v = max(drive_stress_v, s_worst)
 end

@@ -73,17 +73,28 @@ xkeep s y vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.121
 xsense s y vddio vss joitap_bbm_sense_high
 .ends joitap_bbm_sense_over
 
-* Weak hold of gp2 in continuity: 120 um of pfet, gate at VCORE, under a
-* microampere at 5.5 V. The COM switch and coupling lift gp2 against it once
+* Weak hold of gp2 in continuity: 60 um of pfet, gate at VCORE, a few
+* hundred nA at most. The COM switch and coupling lift gp2 against it once
 * COM passes VDDIO, so it must stay this weak.
 .subckt joitap_bbm_hold d g s vddio
 xp1 m1 g s vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see above
 xp2 m2 g m1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp3 m3 g m2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp4 m4 g m3 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp5 m5 g m4 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp6 d g m5 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp3 d g m2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
 .ends joitap_bbm_hold
+
+* Fall assist of gp2 in continuity. A falling COM pulls gp2 down through its
+* coupling, and the weak hold can't keep up, so kick pulls a pfet on from
+* VDDIO for as long as COM falls. kick is coupled to COM and held between
+* VDDIO less two thresholds and gp2 plus one, so the pfet is off while COM
+* stands still or rises.
+.subckt joitap_bbm_assist gp2 com en vddio
+xck com kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, twice the kick node's own load
+xen top en vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only in continuity, gate at VCORE there
+xpu gp2 kick top vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA against under 1 uA of coupled current
+xhi kick gp2 gp2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamps kick at gp2 plus a threshold
+xlo1 step step top vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xlo2, holds kick above VDDIO less two thresholds; fed through xen, so it draws nothing outside continuity
+xlo2 kick kick step vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xlo1: the pull-up's gate stays within 2.5 V of its channel
+.ends joitap_bbm_assist
 
 * Make delay: y follows a rising edge of a after the delay and a falling edge
 * at once, so a request shorter than the delay never reaches the output and
@@ -184,7 +195,8 @@ xcpb gp_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
 * A forced +100 uA takes COM above VDDIO in about 50 ns, faster than the
 * switch alone can follow, so gp2 is also coupled to COM and has no
 * capacitor to VDDIO. Its pfet junctions and TG2's gate over the n-well carry
-* it up at power-up.
+* it up at power-up. The fall assist keeps gp2 at VDDIO while a forced
+* -100 uA takes COM back down.
 xhga hold_g cont vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VDDIO: hold off
 xhgb hold_g cont_n vcore vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VCORE in continuity; a pfet passes VCORE whole
 xpua make_an cont_late_n pu2_a vddio vss joitap_bbm_nand2
@@ -192,12 +204,14 @@ xp2ua gp2_a pu2_a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=
 xp2da gp2_a gpa_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xgpa's nfet
 xp2ha gp2_a hold_g vddio vddio joitap_bbm_hold
 xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: half of gp2 follows a fast COM edge; the drivers hold it against a throw change
+xp2fa gp2_a com hold_g vddio joitap_bbm_assist
 xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lifts gp2 within 0.13 V of COM at +100 uA; l=1 keeps its leakage at 125 C off the pad
 xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
 xp2ub gp2_b pu2_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
 xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
 xp2hb gp2_b hold_g vddio vddio joitap_bbm_hold
 xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcb2a
+xp2fb gp2_b com hold_g vddio joitap_bbm_assist
 xp2sb gp2_b vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
 
 xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=1 $ 0.05 pF in about 2 ns at 3.3 V

@@ -215,7 +215,9 @@ cross-coupled pair was rejected on V1 to V3 before it was built.
      - The n-well stays at VDDIO. In continuity a 60 um pfet chain with its
        gate at VCORE holds gp2 at VDDIO, and a 10 um pfet from COM with its
        gate on VDDIO lifts gp2 with COM once COM passes VDDIO. That pfet has
-       TG2's own bias, so it conducts whenever TG2 would.
+       TG2's own bias, so it conducts whenever TG2 would. About 50 fF from
+       COM to gp2 carries fast edges, and a fall assist holds gp2 at VDDIO
+       while COM falls.
      - leak bench top point; cont bench (settled operating points and a
        1 ms hold); mux figure cont_input_ua
    * - V3

@@ -15,7 +15,7 @@ fi
 # EDA TOOLS
 # These come with the machine image and have no Debian package of the same version.
 missing=()
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog magic netgen klayout signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then

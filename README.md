@@ -110,16 +110,19 @@ machine and is not part of this repository. It runs the benches at every corner
 and with mismatch, and holds each figure to the specification. Only a final
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which `make test` prints. It also needs
-ngspice, Yosys, Icarus Verilog and the sky130A kit under PDK_ROOT.
+ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit
+under PDK_ROOT. `make crossings` reruns the shortest bench of each block at
+the crossings of the specification's ranges, outside CI (doc/crossings.md).
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
+| layout/ | the Magic script that draws joitap_core |
 | rtl/ | the controller, SystemVerilog |
-| benches/ | ngspice decks, one for each bench of signoff/joitap.toml |
-| scripts/ | synthesis, netlist conversion and the transition measurement |
-| signoff/ | the configuration, the locked limits and the open items |
-| tests/ | the project's own tests; cases/ holds their inputs |
-| doc/ | the design review table and the design failure notes |
+| benches/ | ngspice decks, one for each bench, and the parts they share (.inc) |
+| scripts/ | synthesis, netlist conversion, the transition measurement, the crossings runs and the core's picture |
+| signoff/ | the configurations, the locked limits and the open items |
+| tests/ | the project's own tests; cases/ holds their inputs, faults/ the planted faults |
+| doc/ | the design review table, the design failure notes, the crossings record and the core's picture |

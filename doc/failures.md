@@ -132,7 +132,18 @@ both shifter latches and the decode holds park from code 00. On the same ramp
 at ss_cold_5v5 the flag releases only once VCORE has reached 1.62 V, which the
 startup figure release_mv reads as 1620 mV. Slower ramps (10 ms) give release
 thresholds from 1.13 to 1.45 V over the corners (detector check outside the
-corner runs). The flag must hold on the fast ramp too; this stays open.
+corner runs).
+
+The detector now feeds sense from a 200 um chain through a cascode whose gate
+sits two diode drops below VDDIO, so the chain's 0.6 pF of gate no longer
+loads sense, and a small pfet from the chain's lagging tap lifts sense while
+VDDIO is still rising. Capacitors hold good low and vlow at VDDIO while VDDIO
+is below the thresholds. The detector bench (VDDIO ramps of 1 us, 20 us and
+10 ms with VCORE at 0, then VCORE ramps and dropouts) reads no release while
+VCORE is below 1.0 V at all five corners, and slow-ramp release thresholds
+from 1.20 V (tt) to 1.59 V (ss_cold_5v5). The cascode bias costs current: the
+detector draws 79 nA at tt and 385 nA at ff_cold_5v5, against about 60 nA
+before.
 
 ## A direct change to continuity left a throw closed
 
@@ -151,3 +162,24 @@ took 10,100 Newton iterations for the first microsecond of the mux bench
 against 5,400 before, on the same circuit with the same operating point, and
 the mux bench ran past its 15 minutes at tt. The supply is defined again
 ahead of the circuit in each deck, which restores 5,400.
+
+## gp2 fell behind a fast COM edge
+
+The gp2 drive first copied gp's 0.2 pF coupling capacitor to VDDIO. A forced
++100 uA takes the 10 pF pad from VDDIO to 0.77 to 0.93 V above it in about
+50 ns, and the COM switch, whose gate sits at VDDIO, conducts only near the
+top of that edge. gp2 then stood 0.5 V (tt) to 0.6 V (ss_cold_5v5) below COM
+for about 80 ns, so the mux bench counted TG2 as made in continuity. A COM
+switch four times wider and a stack of two 40 um devices changed this by
+less than 0.1 V, and raised the pad leakage at 125 C. gp2 now has no
+capacitor to VDDIO and about 50 fF to COM, which lifts it with the edge
+(0.08 to 0.25 V behind at tt and ss_cold_5v5).
+
+That coupling pulled gp2 1.2 V below VDDIO when the force reversed to
+-100 uA and COM fell by 4.7 to 7.2 V, faster than the weak hold can refill
+it, and its hold gate at VCORE is weakest at low VDDIO. A fall assist now
+turns on a pfet from VDDIO while COM falls: its gate is coupled to COM and
+clamped between VDDIO less two thresholds and gp2 plus one. With a first
+clamp at VCORE less a threshold the assist's gate came 5.52 V from its
+channel at ss_cold_5v5 (cont bench), so the lower clamp was moved up to
+VDDIO less two thresholds (4.68 V).
