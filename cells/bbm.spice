@@ -193,25 +193,27 @@ xcpb gp_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
 * would, and it lifts gp2 out of TG2's reach. Every device on gp2 or COM has
 * its gate within 5.5 V of its channel at COM = VDDIO + 0.93 V or -0.75 V.
 * A forced +100 uA takes COM above VDDIO in about 50 ns, faster than the
-* switch alone can follow, so gp2 is also coupled to COM and has no
-* capacitor to VDDIO. Its pfet junctions and TG2's gate over the n-well carry
-* it up at power-up. The fall assist keeps gp2 at VDDIO while a forced
-* -100 uA takes COM back down.
+* switch alone can follow, so gp2 is also coupled to COM. Its capacitor to
+* VDDIO keeps that coupling to about a third, so gp2 still rises with VDDIO at
+* power-up, and the fall assist keeps gp2 at VDDIO while a forced -100 uA
+* takes COM back down.
 xhga hold_g cont vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VDDIO: hold off
 xhgb hold_g cont_n vcore vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VCORE in continuity; a pfet passes VCORE whole
 xpua make_an cont_late_n pu2_a vddio vss joitap_bbm_nand2
 xp2ua gp2_a pu2_a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xgpa's pfet
 xp2da gp2_a gpa_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xgpa's nfet
 xp2ha gp2_a hold_g vddio vddio joitap_bbm_hold
-xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF: half of gp2 follows a fast COM edge; the drivers hold it against a throw change
+xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 85 fF: with xcp2a, a third of a fast COM edge reaches gp2; the drivers hold it against a throw change
 xp2fa gp2_a com hold_g vddio joitap_bbm_assist
+xcp2a gp2_a vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: gp2 stays within 0.4 V of a rising VDDIO while no driver conducts
 xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lifts gp2 within 0.13 V of COM at +100 uA; l=1 keeps its leakage at 125 C off the pad
 xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
 xp2ub gp2_b pu2_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
 xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
 xp2hb gp2_b hold_g vddio vddio joitap_bbm_hold
-xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ as xcb2a
+xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcb2a
 xp2fb gp2_b com hold_g vddio joitap_bbm_assist
+xcp2b gp2_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcp2a
 xp2sb gp2_b vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
 
 xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=1 $ 0.05 pF in about 2 ns at 3.3 V

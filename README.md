@@ -51,37 +51,17 @@ mid_a and mid_b.
 
 ## Results
 
-Every figure below is from the transistor schematics (no layout is extracted
-yet), made by `make test` on a clean clone of the project, commit 15642f2,
-through `signoff run signoff/joitap.toml` at the five corners of the
-specification (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5) and with
-8 fixed-seed mismatch samples where a row asks for them. The verdict of that
-run is SIGNOFF OPEN: the rows not measured belong to parts not built yet, and
-every open item is in signoff/pending.
+RESULTS_PLACEHOLDER
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole mux through every state, failed checks, typical corner | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 669.01 | ohm | ss_cold_3v0 | 317.9 | 669.01 | met on the schematic |
-| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 111.64 | dB | tt | 111.64 | 117.14 | met on the schematic |
-| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.8001 | MHz | ss_cold_3v0 | 9.8001 | 11.525 | met on the schematic |
-| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74397 | mV | ff_hot_5v5 | 0.41011 | 0.74397 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.373 | ns | ff_cold_5v5 | 13.373 | 47.154 | met on the schematic |
-| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.273 | ns | ff_cold_5v5 sample 2 | 13.273 | 13.388 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 712.07 | ns | ss_cold_3v0 | 657.5 | 712.07 | met on the schematic |
-| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.063019 | uA | tt | 0.063019 | 0.063019 | met on the schematic |
-| Off-state pad leakage at 125 C | at most 10 | 9.4878 | nA | ff_cold_5v5 temp=125 | 4.6852 | 9.4878 | met on the schematic (stretch) |
-| Time with any throw closed during power-up in either supply order, controller locked | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Time with any throw closed during power-up in either supply order, mismatch samples | at most 0 | 0 | ns | tt sample 1 | 0 | 0 | met on the schematic |
-| Verilog-A model against the transistors, mid-scale on-resistance | at most 10 |  | % |  |  |  | not measured |
-| Controller self-checking bench, failed checks | at most 0 |  | checks |  |  |  | not measured |
-| Controller reset test in Icarus, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Controller proof, input sequences that reach both-on | at most 0 |  | traces |  |  |  | not measured |
-| Controller after routing, worst setup slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after routing, worst hold slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after routing, router and antenna violations | at most 0 |  | violations |  |  |  | not measured |
-| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 75.483 | uA | ff_cold_5v5 | 15.625 | 75.483 | missed on the schematic |
+## Layout
+
+joitap_core (both throws, R_series and the pad shunt) is drawn by
+layout/core.tcl from the kit's device generators: 62.4 um x 39.7 um,
+2477 um^2. The two throws are mirror images about the COM strap, and each
+isolated p-well sits in its own deep n-well ring. signoff/core.toml signs it
+off on its own (DRC, LVS, extraction and its on-path resistance at tt,
+ss_cold_3v0 and ff_hot_5v5), and doc/core.png, made by `make core-png`, shows
+it.
 
 ## Known limits
 

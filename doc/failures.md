@@ -173,7 +173,12 @@ for about 80 ns, so the mux bench counted TG2 as made in continuity. A COM
 switch four times wider and a stack of two 40 um devices changed this by
 less than 0.1 V, and raised the pad leakage at 125 C. gp2 now has no
 capacitor to VDDIO and about 50 fF to COM, which lifts it with the edge
-(0.08 to 0.25 V behind at tt and ss_cold_5v5).
+(0.08 to 0.25 V behind at tt and ss_cold_5v5). Without its capacitor to
+VDDIO, though, gp2 sat halfway between VDDIO and COM while VDDIO rose below
+the thresholds, and the startup bench counted TG2 as made for 242 ns at
+ss_cold_3v0 and 251 ns at ss_cold_5v5 (the first full run of this change).
+The 0.2 pF to VDDIO is back, and the coupling to COM grew to 85 fF to keep
+the edge at ss_cold_3v0.
 
 That coupling pulled gp2 1.2 V below VDDIO when the force reversed to
 -100 uA and COM fell by 4.7 to 7.2 V, faster than the weak hold can refill
