@@ -69,9 +69,14 @@ it.
   the p+ of TG2's PMOS at COM is forward biased into its n-well. Its channel
   stays off, but the lateral PNP from that p+ to the p+ at mid is in no
   model of the kit and is not simulated.
-- On a fast VDDIO ramp (0.27 V/us) with VCORE absent, the VCORE-absent flag
-  drops for about 10 us at ff_hot_5v5. Park still holds because the shifter
-  latches are already cleared.
+- The VCORE-absent flag releases at 1.20 V (tt) to 1.59 V (ss_cold_5v5) of
+  VCORE on a slow ramp, 27 mV under the lowest valid VCORE at ss_cold_5v5.
+  On a 3 us VCORE fall at tt it returns at 1.015 V, 15 mV above the 1.0 V
+  that the detector rows hold. Mismatch of the detector is not simulated on
+  its own bench.
+- When the pad shunt opens at VDDIO 5.5 V its charge steps the 10 pF pad
+  11 to 12 mV below VSS, and the pad is still there when the next throw
+  makes (row pad_at_make_50mhz, listed in signoff/pending).
 - With VDDIO absent and an input live, the PMOS gates sit at 0 V and every
   transmission gate conducts. VDDIO must be up before any input is driven.
 

@@ -134,14 +134,19 @@ startup figure release_mv reads as 1620 mV. Slower ramps (10 ms) give release
 thresholds from 1.13 to 1.45 V over the corners (detector check outside the
 corner runs).
 
-The detector now feeds sense from a 200 um chain through a cascode whose gate
+The same load made the flag return 6 to 9 us after VCORE passed 1.0 V on a
+3 us VCORE dropout; in the startup bench RST_N hid it. The detector now feeds
+sense from a 200 um chain through a cascode whose gate
 sits two diode drops below VDDIO, so the chain's 0.6 pF of gate no longer
 loads sense, and a small pfet from the chain's lagging tap lifts sense while
 VDDIO is still rising. Capacitors hold good low and vlow at VDDIO while VDDIO
 is below the thresholds. The detector bench (VDDIO ramps of 1 us, 20 us and
 10 ms with VCORE at 0, then VCORE ramps and dropouts) reads no release while
 VCORE is below 1.0 V at all five corners, and slow-ramp release thresholds
-from 1.20 V (tt) to 1.59 V (ss_cold_5v5). The cascode bias costs current: the
+from 1.20 V (tt) to 1.59 V (ss_cold_5v5). The margins are thin: 15 mV at tt
+on a 3 us fall, and 27 mV under 1.62 V at ss_cold_5v5, since the threshold
+still moves 0.38 V with VDDIO and 0.25 V with temperature; mismatch was not
+run on the detector bench. The cascode bias costs current: the
 detector draws 79 nA at tt and 385 nA at ff_cold_5v5, against about 60 nA
 before.
 
