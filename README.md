@@ -51,7 +51,9 @@ mid_a and mid_b.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures of this change come from `bash .ci/run` on a clean clone of
+commit f609257; its table is added here when that run ends. Until then the
+per-bench figures are in doc/failures.md and signoff/pending.
 
 ## Layout
 
