@@ -51,9 +51,56 @@ mid_a and mid_b.
 
 ## Results
 
-The figures of this change come from `bash .ci/run` on a clean clone of
-commit f609257; its table is added here when that run ends. Until then the
-per-bench figures are in doc/failures.md and signoff/pending.
+Every figure below was made by `bash .ci/run` (which runs `make test`) on a
+clean clone of commit f609257 on this 8-core machine, started at 04:45 UTC.
+joitap_core is simulated from its extracted layout (capacitance only); the
+controller, shifters, driver, ESD cell and the junction devices of the top
+are schematic, although signoff words every row of this kind-models
+configuration "on the schematic". Rows run at the five corners of the
+specification (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5) and
+with 8 fixed-seed mismatch samples where a row asks for them.
+signoff/core.toml, the drawn core alone, ended in SIGNOFF PASS.
+
+That run is not green. The dcerr bench timed out at ss_cold_5v5 after its
+5 minutes (the DC sweep steps through gmin at every point at -40 C and
+5.5 V since the npn units sit on the mid nodes), so the DC transfer error row
+reads "not measured" below; the other four corners gave 0.41 to 0.74 mV.
+The bench's budget is now 15 minutes, like ron's, whose 20 mV steps finished
+in about 4 minutes there, and the whole run has not been repeated since. The
+run's wall time was over 45 minutes, above the CI's aim of 30 minutes.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole mux through every state, failed checks, typical corner | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 671.07 | ohm | ss_cold_3v0 | 317.77 | 671.07 | met on the schematic |
+| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 98.669 | dB | ss_cold_3v0 | 98.669 | 100.05 | met on the schematic |
+| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5302 | MHz | ss_cold_3v0 | 9.5302 | 11.252 | met on the schematic |
+| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 |  | mV |  |  |  | not measured |
+| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.482 | ns | ff_cold_5v5 | 13.482 | 49.187 | met on the schematic |
+| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.401 | ns | ff_cold_5v5 sample 7 | 13.401 | 13.543 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 662.14 | 717.06 | met on the schematic |
+| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.081156 | uA | tt | 0.081156 | 0.081156 | met on the schematic |
+| Off-state pad leakage at 125 C | at most 10 | 9.9352 | nA | ff_cold_5v5 temp=125 | 4.822 | 9.9352 | met on the schematic (stretch) |
+| Time with any throw closed during power-up in either supply order, controller locked | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Time with any throw closed during power-up in either supply order, mismatch samples | at most 0 | 0 | ns | tt sample 1 | 0 | 0 | met on the schematic |
+| Verilog-A model against the transistors, mid-scale on-resistance | at most 10 |  | % |  |  |  | not measured |
+| Controller self-checking bench, failed checks | at most 0 |  | checks |  |  |  | not measured |
+| Controller reset test in Icarus, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Controller proof, input sequences that reach both-on | at most 0 |  | traces |  |  |  | not measured |
+| Controller after routing, worst setup slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Controller after routing, worst hold slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Controller after routing, router and antenna violations | at most 0 |  | violations |  |  |  | not measured |
+| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.69527 | uA | ff_hot_5v5 | 0.49815 | 0.69527 | met on the schematic |
+| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 1.6964 | uA | ff_hot_5v5 | 0.008977 | 1.6964 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 4.6549 | V | ss_cold_5v5 | 2.4304 | 4.6549 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.492 | ns | ff_cold_5v5 | 13.492 | 49.163 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 389 | ns | ss_cold_3v0 | 331.39 | 389 | met on the schematic |
+| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 11.558 | mV | ff_hot_5v5 | 6.758 | 11.558 | missed on the schematic |
+| Time the VCORE-absent flag is released while VCORE is below 1.0 V, over both power-up orders, power-down and VCORE dropouts, whole mux | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Throws that fail to pass their input after power-up and after each VCORE dropout, whole mux | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Time the VCORE-absent flag is released while VCORE is below 1.0 V, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| VCORE at which the VCORE-absent flag releases on a slow VCORE ramp, detector block | at most 1620 | 1592.9 | mV | ss_cold_5v5 | 1199.6 | 1592.9 | met on the schematic |
 
 ## Layout
 
