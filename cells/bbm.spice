@@ -206,7 +206,7 @@ xp2ha gp2_a hold_g vddio vddio joitap_bbm_hold
 xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 85 fF: with xcp2a, a third of a fast COM edge reaches gp2; the drivers hold it against a throw change
 xp2fa gp2_a com hold_g vddio joitap_bbm_assist
 xcp2a gp2_a vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: gp2 stays within 0.4 V of a rising VDDIO while no driver conducts
-xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lifts gp2 within 0.13 V of COM at +100 uA; l=1 keeps its leakage at 125 C off the pad
+xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds gp2 within 0.21 V of COM at +100 uA settled (cont bench); l=1 keeps its leakage at 125 C off the pad
 xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
 xp2ub gp2_b pu2_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
 xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
