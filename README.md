@@ -65,8 +65,9 @@ That run is not green. The dcerr bench timed out at ss_cold_5v5 after its
 5 minutes (the DC sweep steps through gmin at every point at -40 C and
 5.5 V since the npn units sit on the mid nodes), so the DC transfer error row
 reads "not measured" below; the other four corners gave 0.41 to 0.74 mV.
-The bench's budget is now 15 minutes, like ron's, whose 20 mV steps finished
-in about 4 minutes there, and the whole run has not been repeated since. The
+The bench's budget is now 15 minutes, like ron's. Rerun alone at
+ss_cold_5v5 on the idle machine (`signoff sim`, commit 5b8d138), dcerr read
+0.725 mV in 3 min 38 s; the whole run has not been repeated since. The
 run's wall time was over 45 minutes, above the CI's aim of 30 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
