@@ -13,6 +13,8 @@ all: build
 -include mk/ctrl.mk
 -include mk/layout.mk
 -include mk/crossings.mk
+-include mk/model.mk
+-include mk/flow.mk
 
 # BUILD
 build: ctrl layout
