@@ -11,7 +11,7 @@ xrs0 com pad vss sky130_fd_pr__res_high_po w=5.73 l=5.8 $ 400 ohm a leg with its
 xrs1 com pad vss sky130_fd_pr__res_high_po w=5.73 l=5.8 $ second leg: 200 ohm together, and 0.38 mA/um at the 4.3 mA peak
 
 * PAD SHUNT
-* Drain (two strips of w/nf*0.29 um^2) at the pad, source (three strips) at VSS.
-xpsh pad sh_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 260 ohm (10 pF in 2.6 ns); l=1 cuts its off current at 125 C sevenfold against l=0.5
+* Drain (the middle strip, w/nf*0.29 um^2) at the pad, source (two strips) at VSS.
+xpsh pad sh_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 520 ohm (10 pF in 5.2 ns); its channel charge on opening steps the pad by about 6 mV at 5.5 V; l=1 cuts its off current at 125 C sevenfold
 
 .ends joitap_core

@@ -54,14 +54,14 @@ proc gate {x1 x2 y xend} {
 # DEVICES
 # Strip pitch is l + 0.29; poly contacts sit 0.275 (nfet) or 0.32 (pfet) past
 # the gate's end; guard rings are at +-6.61 x 4.465 (N), 5.41 x 3.51 (P),
-# 1.065 x 3.465 (SH), 3.25 x 2.965 (PS) and 6.595 x 5.605 (R).
+# 1.065 x 3.465 (SH), 1.96 x 2.965 (PS) and 6.595 x 5.605 (R).
 # xn1 and xn2 are one 12-finger nfet: its odd strips 1, 3, 5 are xn1's drain
 # (in), 7, 9, 11 xn2's (com), and the even strips the shared source (mid).
 set gen magic::gencell_makecell
 set N  [$gen sky130::sky130_fd_pr__nfet_g5v0d10v5 w 7 l 0.7 nf 12 guard 1]
 set P  [$gen sky130::sky130_fd_pr__pfet_g5v0d10v5 w 5 l 0.5 nf 12 guard 1]
 set SH [$gen sky130::sky130_fd_pr__nfet_g5v0d10v5 w 5 l 0.5 nf 1 guard 1]
-set PS [$gen sky130::sky130_fd_pr__nfet_g5v0d10v5 w 4 l 1 nf 4 guard 1]
+set PS [$gen sky130::sky130_fd_pr__nfet_g5v0d10v5 w 4 l 1 nf 2 guard 1]
 set R  [$gen sky130::sky130_fd_pr__res_high_po_5p73 l 5.8 nx 2 guard 1 hv_guard 1]
 
 # PLAN
@@ -175,16 +175,16 @@ foreach {y1 y2} {3.0 4.8 -4.8 -3.0} {
     r m2 [expr {$ax - 5.85}] [expr {$y1 - 0.05}] [expr {$ax + 5.85}] [expr {$y2 + 0.05}]
     v2 [expr {$ax - $hw + 0.1}] [expr {$y1 + 0.1}] [expr {$ax + $hw - 0.1}] [expr {$y2 - 0.1}]
 }
-# pad shunt: odd strips pad, even strips and ring vss, ring tied to R_series' ring
-strips $ax 4 1.29 1 [expr {$yps + 0.3}] [expr {$yps + 1.8}]
-r m2 [expr {$ax - 1.47}] [expr {$yps + 0.25}] [expr {$ax + 1.47}] [expr {$yps + 1.85}]
-strips $ax 4 1.29 0 [expr {$yps - 1.8}] [expr {$yps - 0.3}]
-r m2 [expr {$ax - 2.76}] [expr {$yps - 1.85}] [expr {$ax + 2.76}] [expr {$yps - 0.25}]
-gate [expr {$ax - 2.435}] [expr {$ax + 2.435}] [expr {$yps + 2.275}] [expr {$ax + 4.5}]
+# pad shunt: middle strip pad, outer strips and ring vss, ring tied to R_series' ring
+strips $ax 2 1.29 1 [expr {$yps + 0.3}] [expr {$yps + 1.8}]
+r m2 [expr {$ax - 0.18}] [expr {$yps + 0.25}] [expr {$ax + 0.18}] [expr {$yps + 1.85}]
+strips $ax 2 1.29 0 [expr {$yps - 1.8}] [expr {$yps - 0.3}]
+r m2 [expr {$ax - 1.47}] [expr {$yps - 1.85}] [expr {$ax + 1.47}] [expr {$yps - 0.25}]
+gate [expr {$ax - 1.145}] [expr {$ax + 1.145}] [expr {$yps + 2.275}] [expr {$ax + 4.5}]
 mc $ax [expr {$yps - 3.05}] [expr {$yps - 2.88}]
 v1 [expr {$ax - 0.4}] [expr {$yps - 3.095}] [expr {$ax + 0.4}] [expr {$yps - 2.835}]
 r m2 [expr {$ax - 0.4}] [expr {$ybus - 0.8}] [expr {$ax + 0.4}] [expr {$yps - 0.25}]
-foreach x [list [expr {$ax - 2.0}] [expr {$ax + 2.0}]] {
+foreach x [list [expr {$ax - 1.2}] [expr {$ax + 1.2}]] {
     r li [expr {$x - 0.2}] [expr {$yps + 2.9}] [expr {$x + 0.2}] -5.55
 }
 

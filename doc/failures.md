@@ -193,3 +193,13 @@ clamped between VDDIO less two thresholds and gp2 plus one. With a first
 clamp at VCORE less a threshold the assist's gate came 5.52 V from its
 channel at ss_cold_5v5 (cont bench), so the lower clamp was moved up to
 VDDIO less two thresholds (4.68 V).
+
+## Pad step when the pad shunt opens at 50 MHz
+
+At the 50 MHz clock the pad stood 11.6 mV below VSS when a throw made after
+park (change50 bench, ff_cold_5v5 and ff_hot_5v5; 11.2 mV at ss_cold_5v5),
+against 10 mV. The pad shunt was 16 um wide, and its channel and overlap
+charge went onto the 10 pF pad when it opened at 5.5 V of gate swing. The
+shunt is now 8 um (nf 2, l 1), 520 ohm, which still discharges the pad in
+5.2 ns against 120 ns of park. change50 at ff_cold_5v5 then read 5.68 mV
+(`signoff sim signoff/joitap.toml change50 --corner ff_cold_5v5`, extracted core).
