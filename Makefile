@@ -27,6 +27,7 @@ sim: build
 # TESTS
 test-own: ctrl-smoke
 	tclsh tests/transition_figures.test.tcl
+	tclsh tests/ctrl_proof_count.test.tcl
 
 signoff: build
 	@mkdir -p build; status=0; \
