@@ -27,7 +27,9 @@ sim: build
 # TESTS
 test-own: ctrl-smoke
 	tclsh tests/transition_figures.test.tcl
+	tclsh tests/model_fit.test.tcl
 	tclsh tests/ctrl_proof_count.test.tcl
+	tclsh tests/stress_report.test.tcl
 
 signoff: build
 	@mkdir -p build; status=0; \

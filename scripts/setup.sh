@@ -15,7 +15,7 @@ fi
 # EDA TOOLS
 # These come with the machine image and have no Debian package of the same version.
 missing=()
-for tool in ngspice yosys yosys-abc iverilog vvp sby yices-smt2 magic netgen klayout signoff; do
+for tool in ngspice openvaf yosys yosys-abc iverilog vvp sby yices-smt2 magic netgen klayout signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
