@@ -15,6 +15,7 @@ all: build
 -include mk/crossings.mk
 -include mk/model.mk
 -include mk/flow.mk
+-include mk/datasheet.mk
 
 # BUILD
 build: ctrl layout
@@ -25,7 +26,7 @@ sim: build
 	signoff sim signoff/joitap.toml mux --corner tt
 
 # TESTS
-test-own: ctrl-smoke
+test-own: ctrl-smoke flow-test
 	tclsh tests/transition_figures.test.tcl
 	tclsh tests/model_fit.test.tcl
 	tclsh tests/ctrl_proof_count.test.tcl

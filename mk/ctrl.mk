@@ -35,8 +35,12 @@ $(CTRL_BUILD):
 $(CTRL_NETLIST): $(CTRL_RTL) scripts/synth_ctrl.tcl | $(CTRL_BUILD)
 	$(CTRL_YOSYS_ENV) yosys -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
 
-$(CTRL_SPICE): $(CTRL_NETLIST) scripts/ctrl_to_spice.tcl
-	tclsh scripts/ctrl_to_spice.tcl $(CTRL_NETLIST) $(CTRL_SPICE)
+# The kit's SPICE sets each cell's port order, power pins included.
+$(CTRL_SPICE): $(CTRL_NETLIST) scripts/ctrl_cdl.tcl
+	CTRL_NETLIST=$(CTRL_NETLIST) CTRL_CDL=$@.partial \
+	    openroad -exit -no_init -no_splash -threads 1 scripts/ctrl_cdl.tcl > $(CTRL_BUILD)/cdl.log 2>&1 \
+	    || { tail -n 20 $(CTRL_BUILD)/cdl.log; rm -f $@.partial; exit 1; }
+	mv $@.partial $@
 
 ctrl-smoke: | $(CTRL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $(CTRL_BUILD)/smoke.vvp $(CTRL_SMOKE) $(CTRL_RTL)

@@ -15,7 +15,7 @@ fi
 # EDA TOOLS
 # These come with the machine image and have no Debian package of the same version.
 missing=()
-for tool in ngspice openvaf yosys yosys-abc iverilog vvp sby yices-smt2 magic netgen klayout signoff; do
+for tool in ngspice openvaf openroad yosys yosys-abc iverilog vvp sby yices-smt2 magic netgen klayout signoff; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -23,3 +23,4 @@ if [ ${#missing[@]} -gt 0 ]; then
     exit 1
 fi
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }
