@@ -139,6 +139,30 @@ proc pad_at_makes {times pad margins} {
     return $worst
 }
 
+# PAD KICK AT EACH MAKE
+# How far the pad falls below its value at the make within the next 5 ns,
+# before it follows the input: the net charge of the throw's gate swing on
+# the pad. A rise can't be told from the signal, so only a fall is read.
+
+proc pad_kicks {times pad margins} {
+    set window 5e-9
+    set worst {}
+    foreach margin $margins {
+        lassign [edges $times $margin] makes breaks
+        foreach make $makes {
+            set start [sample_at $times $pad $make]
+            set end [expr {$make + $window}]
+            set low [sample_at $times $pad $end]
+            foreach t $times v $pad {
+                if {$t > $make && $t < $end && $v < $low} { set low $v }
+            }
+            set kick [expr {max($start - $low, 0.0)}]
+            if {$worst eq "" || $kick > $worst} { set worst $kick }
+        }
+    }
+    return $worst
+}
+
 # SETTLING
 # From the select edge until the pad stays within 0.1 % of its value 2 us later.
 
@@ -207,6 +231,8 @@ proc main {argv} {
         set pad_make [pad_at_makes $times [column $columns pad] [list $tg_a $tg_b]]
         if {$pad_make eq ""} { fail "no throw makes in $path" }
         lappend report [format "pad_make_mv = %.3f" [expr {$pad_make * 1e3}]]
+        set pad_kick [pad_kicks $times [column $columns pad] [list $tg_a $tg_b]]
+        lappend report [format "pad_kick_mv = %.3f" [expr {$pad_kick * 1e3}]]
     }
 
     if {[llength $settle_edges] > 0} {

@@ -64,6 +64,14 @@ expect_figure "gp2 with COM" [list --file $cases/gp2_follow.txt] bbm_gap_ns 12.0
 expect_figure "pad at make, worst first" [list --file $cases/pad_make_a7.txt --pad-at-makes] pad_make_mv 7.0 0.01
 expect_figure "pad at make, worst last" [list --file $cases/pad_make_b7.txt --pad-at-makes] pad_make_mv 7.0 0.01
 
+# PAD KICK AT EACH MAKE
+# The pad falls 6 mV within 2 ns of one make and 3 mV after the other, in
+# both orders; a record with no fall after its makes reads zero.
+expect_figure "pad kick, larger first" [list --file $cases/pad_kick_a6_b3.txt --pad-at-makes] pad_kick_mv 6.0 0.01
+expect_figure "pad kick, larger last" [list --file $cases/pad_kick_a3_b6.txt --pad-at-makes] pad_kick_mv 6.0 0.01
+expect_figure "pad at make beside a kick" [list --file $cases/pad_kick_a6_b3.txt --pad-at-makes] pad_make_mv 7.0 0.01
+expect_figure "no kick" [list --file $cases/pad_make_b7.txt --pad-at-makes] pad_kick_mv 0.0 0.01
+
 # SETTLING
 expect_figure "settling" [list --file $cases/settle_300ns.txt --settle 0] settle_ns 300.0 0.01
 
