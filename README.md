@@ -124,9 +124,11 @@ it.
   On a 3 us VCORE fall at tt it returns at 1.015 V, 15 mV above the 1.0 V
   that the detector rows hold. Mismatch of the detector is not simulated on
   its own bench.
-- When the pad shunt opens at VDDIO 5.5 V its charge steps the 10 pF pad
-  11 to 12 mV below VSS, and the pad is still there when the next throw
-  makes (row pad_at_make_50mhz, listed in signoff/pending).
+- At VDDIO 5.5 V every switch that is on sits at the 5.5 V gate rating, and
+  gate lines coupled above VDDIO on a throw change exceed it by up to 0.15 V
+  for a few nanoseconds (row gate_channel_stress, listed in signoff/pending,
+  with three attempts in doc/attempts/). A gate supply clamped below VDDIO
+  at the top of the range is the mend.
 - With VDDIO absent and an input live, the PMOS gates sit at 0 V and every
   transmission gate conducts. VDDIO must be up before any input is driven.
 
@@ -145,9 +147,18 @@ machine and is not part of this repository. It runs the benches at every corner
 and with mismatch, and holds each figure to the specification. Only a final
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which `make test` prints. It also needs
-ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and the sky130A kit
-under PDK_ROOT. `make crossings` reruns the shortest bench of each block at
-the crossings of the specification's ranges, outside CI (doc/crossings.md).
+ngspice, OpenVAF, Yosys, Icarus Verilog, SymbiYosys with Yices, OpenROAD
+with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout and the sky130A
+kit under PDK_ROOT.
+
+Records too long for CI are make targets, run by hand:
+
+| target | what it does |
+|---|---|
+| `make crossings` | the shortest bench of each block at the crossings of the specification's ranges (doc/crossings.md) |
+| `make model-records` | on-resistance in 1 mV steps and the frequency response from the Verilog-A model, at every corner (doc/model.md) |
+| `make datasheet-plots` | the datasheet's plots from a sign-off run (needs matplotlib) |
+| `make core-png` | the picture of the drawn core |
 
 ## Layout of the repository
 
@@ -156,8 +167,11 @@ the crossings of the specification's ranges, outside CI (doc/crossings.md).
 | cells/ | one block a file, hand-written SPICE |
 | layout/ | the Magic script that draws joitap_core |
 | rtl/ | the controller, SystemVerilog |
+| models/ | the Verilog-A model of the core |
+| flow/ | the OpenROAD flow's configuration and constraints for the controller |
 | benches/ | ngspice decks, one for each bench, and the parts they share (.inc) |
-| scripts/ | synthesis, netlist conversion, the transition measurement, the crossings runs and the core's picture |
+| scripts/ | synthesis and netlisting, the model bench and its fit, the flow's figures, the transition measurement, the stress report, the crossings runs and the pictures |
+| mk/ | make targets by topic, included by the Makefile |
 | signoff/ | the configurations, the locked limits and the open items |
-| tests/ | the project's own tests; cases/ holds their inputs, faults/ the planted faults |
-| doc/ | the design review table, the design failure notes, the crossings record and the core's picture |
+| tests/ | the project's own tests; ctrl/ holds the controller's benches and proof, cases/ and fixtures/ their inputs, faults/ the planted faults |
+| doc/ | the datasheet, the stress report, the model, the design review, the design failure notes, the crossings record, the attempts at unmet rows and the pictures |
