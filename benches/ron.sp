@@ -75,6 +75,10 @@ if ok
   echo "ron_a_max_ohm = $max_a"
   echo "ron_b_max_ohm = $&max_b"
   echo "ron_mid_ohm = $&ron_mid"
+  let flat_a = $max_a - $min_a
+  let flat_b = max_b - min_b
+  let ron_flatness = max(flat_a, flat_b)
+  echo "ron_flatness_ohm = $&ron_flatness"
 else
   echo "ron sweep failed: $count_a and $&count_b points of $points, least $min_a and $&min_b ohm"
 end
