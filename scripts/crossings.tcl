@@ -179,7 +179,8 @@ foreach block $blocks {
 # With --reuse, a run whose printed lines were kept by an earlier call is read
 # back rather than run again, so that a record can be rebuilt after an
 # interrupted call. A run with no status file counts as having exited 0; one
-# that printed no figure is still a failed run.
+# that printed no figure, or exited non-zero with no missed row, is a failed
+# run.
 
 set queue {}
 set kept {}
@@ -272,7 +273,10 @@ proc parse_run {bench corner status output} {
             lappend rows [list $row $verdict "" "" ""]
         }
     }
-    if {$status != 0 || [dict size $figures] == 0} {
+    # signoff sim exits 1 when a row misses, so that alone is no failed run.
+    set missed 0
+    foreach row $rows { if {[lindex $row 1] eq "missed"} { set missed 1 } }
+    if {[dict size $figures] == 0 || ($status != 0 && !$missed)} {
         if {$problem eq ""} {
             set problem "signoff sim exited with status $status and printed no figure"
         }

@@ -39,14 +39,10 @@ passives, which the kit offers.
   under that folder.
 - The leak bench runs at 125 C at every crossing, as the row pad_leakage asks, so a cold
   crossing's leakage is that of its hot twin.
-- This record comes from `tclsh scripts/crossings.tcl --reuse --skip=vdet=REASON`.
-  It read back the 72 runs kept by earlier calls of the same script.
-- We ran them from 2026-12-24 02:14 UTC over 42 minutes, two at a time with one ngspice thread
+- This record comes from `tclsh scripts/crossings.tcl --reuse --jobs=1`.
+  It read back the 84 runs kept by earlier calls of the same script.
+- We ran them from 2026-12-24 06:36 UTC over 45 minutes, two at a time with one ngspice thread
   each, on a machine with 8 cores that other simulations shared.
-- Other work changed cells while these runs took place. In 12 runs a
-  subcircuit differs from the one that the last run of it simulated, and the column
-  Older cells names it. Those figures stand for the earlier cells, and the runs must be
-  repeated on the settled cells.
 - A row's verdict is the one that signoff printed for the run. The level shifter, the
   driver and the detector have no rows, so we held their figures to the bars listed
   under each table.
@@ -79,18 +75,18 @@ The verdicts hold these runs to the following rows and bars.
 
 | Crossing | Gap (ns) | Make delay (ns) | Both on | Overlaps | Wrong states | Idle (nA) | VDDIO peak (mA) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 48.33 | 57.82 | 0 | 0 | 0 | 57.49 | 0.845 | met |
-| ss_cold_5v5 | 22.57 | 28.04 | 0 | 0 | 0 | 314.3 | 2.82 | met |
-| ff_hot_3v0 | 46.24 | 54.68 | 0 | 0 | 0 | 90.74 | 0.815 | met |
-| ff_hot_3v0_lowcore | 46.24 | 54.79 | 0 | 0 | 0 | 91.07 | 0.8267 | met |
-| ss_rclow_cold_3v0 | 37.63 | 45.73 | 0 | 0 | 0 | 57.46 | 0.8759 | met |
-| ss_rclow_hot_3v0 | 63.7 | 74.22 | 0 | 0 | 0 | 48.71 | 0.727 | met |
-| ff_rchigh_cold_5v5 | 17.43 | 22.47 | 0 | 0 | 0 | 398.5 | 2.901 | met |
-| ff_rchigh_hot_5v5 | 31.97 | 38.43 | 0 | 0 | 0 | 330.7 | 2.28 | met |
-| sf_cold_5v5 | 17.17 | 22.39 | 0 | 0 | 0 | 335.5 | 2.801 | met |
-| sf_hot_5v5 | 31.5 | 38.05 | 0 | 0 | 0 | 413.1 | 2.213 | met |
-| fs_cold_5v5 | 17.37 | 22.32 | 0 | 0 | 0 | 367.9 | 2.788 | met |
-| fs_hot_5v5 | 31.39 | 37.81 | 0 | 0 | 0 | 242.2 | 2.197 | met |
+| ss_cold_3v0 | 48.92 | 59.46 | 0 | 0 | 0 | 58.33 | 0.7239 | met |
+| ss_cold_5v5 | 22.02 | 28.25 | 0 | 0 | 0 | 321.9 | 2.541 | met |
+| ff_hot_3v0 | 46.83 | 56.16 | 0 | 0 | 0 | 100.2 | 0.7112 | met |
+| ff_hot_3v0_lowcore | 46.83 | 56.24 | 0 | 0 | 0 | 100.4 | 0.732 | met |
+| ss_rclow_cold_3v0 | 38.09 | 47.01 | 0 | 0 | 0 | 58.27 | 0.7633 | met |
+| ss_rclow_hot_3v0 | 64.47 | 76.06 | 0 | 0 | 0 | 55.49 | 0.634 | met |
+| ff_rchigh_cold_5v5 | 17.13 | 22.6 | 0 | 0 | 0 | 400 | 2.585 | met |
+| ff_rchigh_hot_5v5 | 31.75 | 38.85 | 0 | 0 | 0 | 344.9 | 2.041 | met |
+| sf_cold_5v5 | 16.73 | 22.5 | 0 | 0 | 0 | 342.1 | 2.562 | met |
+| sf_hot_5v5 | 31.02 | 38.31 | 0 | 0 | 0 | 425.6 | 2 | met |
+| fs_cold_5v5 | 17.28 | 22.72 | 0 | 0 | 0 | 369.8 | 2.555 | met |
+| fs_hot_5v5 | 31.79 | 38.91 | 0 | 0 | 0 | 254.6 | 2.001 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -102,20 +98,20 @@ The verdicts hold these runs to the following rows and bars.
 
 ## Signal path, on-resistance (ron)
 
-| Crossing | Worst (ohm) | Throw A (ohm) | Throw B (ohm) | Mid-scale (ohm) | Older cells | Verdict |
-|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 671.1 | 671.1 | 671.1 | 531.4 | joitap_bbm_hold, joitap_bbm | met |
-| ss_cold_5v5 | - | - | - | - | joitap_bbm_hold, joitap_bbm | failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/ss_cold_5v5/spec/ron/ss_cold_5v5/run.log |
-| ff_hot_3v0 | 579.2 | 579.2 | 579.2 | 501.9 | joitap_bbm_hold, joitap_bbm | met |
-| ff_hot_3v0_lowcore | 579.2 | 579.2 | 579.2 | 501.9 | joitap_bbm_hold, joitap_bbm | met |
-| ss_rclow_cold_3v0 | 616.2 | 616.2 | 616.2 | 476.6 | joitap_bbm_hold, joitap_bbm | met |
-| ss_rclow_hot_3v0 | 671.1 | 671.1 | 671.1 | 573.7 | joitap_bbm_hold, joitap_bbm | met |
-| ff_rchigh_cold_5v5 | 372.8 | 372.8 | 372.8 | 309 | joitap_bbm_hold, joitap_bbm | met |
-| ff_rchigh_hot_5v5 | 454.7 | 454.7 | 454.7 | 384.8 | joitap_bbm_hold, joitap_bbm | met |
-| sf_cold_5v5 | 355.2 | 355.2 | 355.2 | 285.6 | joitap_bbm_hold, joitap_bbm | met |
-| sf_hot_5v5 | 438.3 | 438.3 | 438.3 | 362.1 | joitap_bbm_hold, joitap_bbm | met |
-| fs_cold_5v5 | - | - | - | - | joitap_bbm_hold, joitap_bbm | failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/fs_cold_5v5/spec/ron/fs_cold_5v5/run.log |
-| fs_hot_5v5 | - | - | - | - | joitap_bbm_hold, joitap_bbm | failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/fs_hot_5v5/spec/ron/fs_hot_5v5/run.log |
+| Crossing | Worst (ohm) | Throw A (ohm) | Throw B (ohm) | Mid-scale (ohm) | Verdict |
+|---|---|---|---|---|---|
+| ss_cold_3v0 | 671.1 | 671.1 | 671.1 | 531.4 | met |
+| ss_cold_5v5 | 387.9 | 387.9 | 387.9 | 316.9 | met |
+| ff_hot_3v0 | 579.1 | 579.1 | 579.1 | 501.9 | met |
+| ff_hot_3v0_lowcore | 579.1 | 579.1 | 579.1 | 501.9 | met |
+| ss_rclow_cold_3v0 | 616.2 | 616.2 | 616.2 | 476.6 | met |
+| ss_rclow_hot_3v0 | 671.1 | 671.1 | 671.1 | 573.7 | met |
+| ff_rchigh_cold_5v5 | 372.8 | 372.8 | 372.8 | 309 | met |
+| ff_rchigh_hot_5v5 | 454.7 | 454.7 | 454.7 | 384.8 | met |
+| sf_cold_5v5 | 355.1 | 355.1 | 355.1 | 285.6 | met |
+| sf_hot_5v5 | 438.3 | 438.3 | 438.3 | 362.1 | met |
+| fs_cold_5v5 | 351.6 | 351.6 | 351.6 | 286.6 | met |
+| fs_hot_5v5 | 434.8 | 434.8 | 434.8 | 364.6 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -125,18 +121,18 @@ The verdicts hold these runs to the following rows and bars.
 
 | Crossing | Input current (uA) | Drive stress (V) | gp2 lag (V) | Verdict |
 |---|---|---|---|---|
-| ss_cold_3v0 | 0.01652 | 2.242 | 0.06509 | met |
-| ss_cold_5v5 | 0.02065 | 4.987 | 0.08389 | met |
-| ff_hot_3v0 | 0.5405 | 1.983 | 0.07289 | met |
-| ff_hot_3v0_lowcore | 0.5405 | 1.859 | 0.07843 | met |
-| ss_rclow_cold_3v0 | 0.01058 | 2.243 | 0.06509 | met |
-| ss_rclow_hot_3v0 | 0.1305 | 1.901 | 0.1132 | met |
-| ff_rchigh_cold_5v5 | 0.08575 | 4.353 | 0.09278 | met |
-| ff_rchigh_hot_5v5 | 0.8589 | 4.009 | 0.1164 | met |
-| sf_cold_5v5 | 0.1842 | 4.918 | 0.1155 | met |
-| sf_hot_5v5 | 1.795 | 4.415 | 0.3903 | met |
-| fs_cold_5v5 | 0.109 | 4.716 | 0.08836 | met |
-| fs_hot_5v5 | 0.5588 | 4.336 | 0.08852 | met |
+| ss_cold_3v0 | 0.009592 | 2.797 | 0.075 | met |
+| ss_cold_5v5 | 0.03072 | 4.683 | 0.1239 | met |
+| ff_hot_3v0 | 0.5628 | 1.983 | 0.08793 | met |
+| ff_hot_3v0_lowcore | 0.5628 | 1.925 | 0.1013 | met |
+| ss_rclow_cold_3v0 | 0.01239 | 2.73 | 0.07498 | met |
+| ss_rclow_hot_3v0 | 0.1343 | 2.183 | 0.1799 | met |
+| ff_rchigh_cold_5v5 | 0.1235 | 4.339 | 0.1061 | met |
+| ff_rchigh_hot_5v5 | 1.685 | 4.022 | 0.2118 | met |
+| sf_cold_5v5 | 0.3062 | 4.586 | 0.2317 | met |
+| sf_hot_5v5 | 3.114 | 4.422 | 0.4379 | met |
+| fs_cold_5v5 | 0.1189 | 4.707 | 0.09661 | met |
+| fs_hot_5v5 | 0.9377 | 4.35 | 0.1317 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -148,17 +144,17 @@ The verdicts hold these runs to the following rows and bars.
 | Crossing | Leakage at 125 C (nA) | Verdict |
 |---|---|---|
 | ss_cold_3v0 | 4.822 | met |
-| ss_cold_5v5 | 6.439 | met |
-| ff_hot_3v0 | 7.181 | met |
-| ff_hot_3v0_lowcore | 7.183 | met |
+| ss_cold_5v5 | 6.441 | met |
+| ff_hot_3v0 | 7.183 | met |
+| ff_hot_3v0_lowcore | 7.184 | met |
 | ss_rclow_cold_3v0 | 4.83 | met |
 | ss_rclow_hot_3v0 | 4.83 | met |
-| ff_rchigh_cold_5v5 | 9.909 | met |
-| ff_rchigh_hot_5v5 | 9.909 | met |
-| sf_cold_5v5 | 13.47 | missed, row pad_leakage missed at 13.47 nA (at most 10), a stretch row |
-| sf_hot_5v5 | 13.47 | missed, row pad_leakage missed at 13.47 nA (at most 10), a stretch row |
-| fs_cold_5v5 | 7.463 | met |
-| fs_hot_5v5 | 7.463 | met |
+| ff_rchigh_cold_5v5 | 9.924 | met |
+| ff_rchigh_hot_5v5 | 9.924 | met |
+| sf_cold_5v5 | 13.49 | missed, row pad_leakage missed at 13.49 nA (at most 10), a stretch row |
+| sf_hot_5v5 | 13.49 | missed, row pad_leakage missed at 13.49 nA (at most 10), a stretch row |
+| fs_cold_5v5 | 7.289 | met |
+| fs_hot_5v5 | 7.289 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -185,14 +181,46 @@ The verdicts hold these runs to the following rows and bars.
 
 - the row core_ron
 
+## VCORE-absent detector (vdet)
+
+| Crossing | Flag lost (ns) | Release, slow ramp (mV) | Release, 20 us ramp (mV) | Idle (nA) | Verdict |
+|---|---|---|---|---|---|
+| ss_cold_3v0 | 0 | 1218 | 1393 | 53.88 | met |
+| ss_cold_5v5 | 0 | 1593 | 1620 | 308.2 | missed, release_fast_mv 1620 (below 1620) |
+| ff_hot_3v0 | 9178 | 984.7 | 1094 | 53.69 | missed, row detector_ramps missed at 9178 ns (at most 0), flag_release_ns 9178 (at most 0) |
+| ff_hot_3v0_lowcore | 12216 | 983.7 | 1078 | 53.97 | missed, row detector_ramps missed at 1.222e+04 ns (at most 0), flag_release_ns 12216 (at most 0) |
+| ss_rclow_cold_3v0 | 0 | 1216 | 1387 | 53.72 | met |
+| ss_rclow_hot_3v0 | 1856 | 1046 | 1160 | 40.32 | missed, row detector_ramps missed at 1856 ns (at most 0), flag_release_ns 1856 (at most 0) |
+| ff_rchigh_cold_5v5 | 0 | 1492 | 1546 | 385.3 | met |
+| ff_rchigh_hot_5v5 | 0 | 1248 | 1334 | 246.4 | met |
+| sf_cold_5v5 | 0 | 1473 | 1523 | 330.2 | met |
+| sf_hot_5v5 | 0 | 1233 | 1313 | 239 | met |
+| fs_cold_5v5 | 531750 | 1606 | 1620 | 357.8 | missed, row detector_ramps missed at 531750 ns (at most 0), flag_release_ns 531750 (at most 0), release_fast_mv 1620 (below 1620) |
+| fs_hot_5v5 | 0 | 1352 | 1430 | 223.6 | met |
+
+The verdicts hold these runs to the following rows and bars.
+
+- the row detector_ramps
+- the row detector_threshold
+- `flag_release_ns` at most 0 (the flag holds while VCORE is absent)
+- `release_mv` below 1620 (the flag releases below the lowest VCORE on the slow ramp)
+- `release_fast_mv` below 1620 (the flag releases below the lowest VCORE on the 20 us ramp)
+
 ## Misses and failed runs
 
-- ron at ss_cold_5v5 failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/ss_cold_5v5/spec/ron/ss_cold_5v5/run.log
-- ron at fs_cold_5v5 failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/fs_cold_5v5/spec/ron/fs_cold_5v5/run.log
-- ron at fs_hot_5v5 failed to run, ngspice had not finished after 5 minutes (patience = 3 triples every time-out); see build/crossings/runs/ron/fs_hot_5v5/spec/ron/fs_hot_5v5/run.log
-- leak at sf_cold_5v5, row pad_leakage missed at 13.47 nA (at most 10), a stretch row
-- leak at sf_hot_5v5, row pad_leakage missed at 13.47 nA (at most 10), a stretch row
+- leak at sf_cold_5v5, row pad_leakage missed at 13.49 nA (at most 10), a stretch row
+- leak at sf_hot_5v5, row pad_leakage missed at 13.49 nA (at most 10), a stretch row
+- vdet at ss_cold_5v5, release_fast_mv 1620 (below 1620)
+- vdet at ff_hot_3v0, row detector_ramps missed at 9178 ns (at most 0)
+- vdet at ff_hot_3v0, flag_release_ns 9178 (at most 0)
+- vdet at ff_hot_3v0_lowcore, row detector_ramps missed at 1.222e+04 ns (at most 0)
+- vdet at ff_hot_3v0_lowcore, flag_release_ns 12216 (at most 0)
+- vdet at ss_rclow_hot_3v0, row detector_ramps missed at 1856 ns (at most 0)
+- vdet at ss_rclow_hot_3v0, flag_release_ns 1856 (at most 0)
+- vdet at fs_cold_5v5, row detector_ramps missed at 531750 ns (at most 0)
+- vdet at fs_cold_5v5, flag_release_ns 531750 (at most 0)
+- vdet at fs_cold_5v5, release_fast_mv 1620 (below 1620)
 
 ## Not run
 
-- The vdet bench was left out of this run. The detector's bench and cell were being reworked while these runs took place, and the cell last changed at 02:28 UTC, so figures from it would not describe the detector that will be signed off.
+Every bench listed above ran at every crossing.
