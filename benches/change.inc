@@ -18,15 +18,26 @@ cpad pad 0 10p
 rpad pad 0 10meg
 
 * CLOCK BURSTS
-* The deck sets clock_period and the burst lengths. Bursts 1 to 5 start on a
-* rising edge 102 ns before their STATE edge, so STATE moves 2 ns after an
-* edge at 20 and at 50 MHz and the controller waits the longest for it.
-xclk0 clk_sum0 0 tester_burst start=0.125u period={clock_period} count={floor(burst_first/clock_period+0.5)}
-xclk1 clk_sum1 clk_sum0 tester_burst start=1.925u period={clock_period} count={floor(burst_throw/clock_period+0.5)}
-xclk2 clk_sum2 clk_sum1 tester_burst start=4.425u period={clock_period} count={floor(burst_throw/clock_period+0.5)}
-xclk3 clk_sum3 clk_sum2 tester_burst start=6.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
-xclk4 clk_sum4 clk_sum3 tester_burst start=7.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
-xclk5 clk_raw clk_sum4 tester_burst start=8.925u period={clock_period} count={floor(burst_park/clock_period+0.5)}
+* The deck sets clock_period. Bursts 1 to 5 start on a rising edge 102 ns
+* before their STATE edge, so STATE moves 2 ns after an edge at 20 and at
+* 50 MHz and the controller waits the longest for it.
+* The code changes on the 10th edge after reset release for the first make,
+* on the 11th after STATE for a throw-to-throw change and on the 5th for a
+* change into or out of park, where the park count has run out on the edges
+* before STATE. The throws follow about 60 ns later through the BBM delay, and
+* each burst then runs three more edges.
+.param edges_before_reset={floor((0.301e-6-0.125e-6)/clock_period)+1}
+.param edges_before_state={floor((2.027e-6-1.925e-6)/clock_period)+1}
+.param edges_to_make={floor(60e-9/clock_period+0.5)+3}
+.param burst_first={edges_before_reset+10+edges_to_make}
+.param burst_throw={edges_before_state+11+edges_to_make}
+.param burst_park={edges_before_state+5+edges_to_make}
+xclk0 clk_sum0 0 tester_burst start=0.125u period={clock_period} count={burst_first}
+xclk1 clk_sum1 clk_sum0 tester_burst start=1.925u period={clock_period} count={burst_throw}
+xclk2 clk_sum2 clk_sum1 tester_burst start=4.425u period={clock_period} count={burst_throw}
+xclk3 clk_sum3 clk_sum2 tester_burst start=6.925u period={clock_period} count={burst_park}
+xclk4 clk_sum4 clk_sum3 tester_burst start=7.925u period={clock_period} count={burst_park}
+xclk5 clk_raw clk_sum4 tester_burst start=8.925u period={clock_period} count={burst_park}
 
 * RESET, KEY AND STATE
 * key 4'hA throughout; state: 01 (A), 10 (B) at 2.027 us, 01 at 4.527 us,

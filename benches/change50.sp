@@ -1,6 +1,6 @@
 Joitap whole-mux throw changes at the fastest controller clock
 
-* 50 MHz: PARK_CYCLES of park last 120 ns. The bursts hold 25, 30 and 22
-* cycles, more than the 20 MHz deck's, so each change completes as there.
-.param clock_period=20n burst_first=0.5u burst_throw=0.6u burst_park=0.45u
+* 50 MHz: PARK_CYCLES of park last 120 ns. The bursts hold 25, 23 and 17
+* cycles, since more edges fall between reset or STATE and the burst start.
+.param clock_period=20n
 .include $ROOT/benches/change.inc

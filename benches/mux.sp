@@ -22,12 +22,17 @@ iforce 0 pad pwl(0 0 7.6u 0 7.61u 100u 8.6u 100u 8.61u 0 8.7u 0 8.71u -100u 9.7u
 
 * CLOCK BURSTS
 * 20 MHz, the slowest controller clock; stopped while states are held.
-xclk0 clk_sum0 0 tester_burst start=0.125u count=22
-xclk1 clk_sum1 clk_sum0 tester_burst start=1.625u count=22
-xclk2 clk_sum2 clk_sum1 tester_burst start=3.225u count=22
-xclk3 clk_sum3 clk_sum2 tester_burst start=4.825u count=22
-xclk4 clk_sum4 clk_sum3 tester_burst start=6.425u count=22
-xclk5 clk_raw clk_sum4 tester_burst start=9.825u count=22
+* The code changes on the 10th edge after reset release or unlock (the locked
+* burst is as long, to show that nothing makes), on the 5th edge after a
+* request for park, for B after park or for the lock, and on the 11th for
+* continuity from B. The throws follow about 60 ns later, and each burst then
+* runs three more edges.
+xclk0 clk_sum0 0 tester_burst start=0.125u count=18
+xclk1 clk_sum1 clk_sum0 tester_burst start=1.625u count=14
+xclk2 clk_sum2 clk_sum1 tester_burst start=3.225u count=9
+xclk3 clk_sum3 clk_sum2 tester_burst start=4.825u count=9
+xclk4 clk_sum4 clk_sum3 tester_burst start=6.425u count=15
+xclk5 clk_raw clk_sum4 tester_burst start=9.825u count=9
 
 * RESET, KEY AND STATE
 * key: 4'h5 (wrong), 4'hA from 1.6 us, 4'h0 (lock) from 9.8 us

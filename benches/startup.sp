@@ -18,11 +18,14 @@ cpad pad 0 10p
 rpad pad 0 10meg
 
 * CLOCK BURSTS AFTER EACH RESET RELEASE
-xclk0 clk_sum0 0 tester_burst start=48.025u count=30
-xclk1 clk_sum1 clk_sum0 tester_burst start=143.025u count=30
-xclk2 clk_sum2 clk_sum1 tester_burst start=146.025u count=30
-xclk3 clk_sum3 clk_sum2 tester_burst start=170.025u count=30
-xclk4 clk_raw clk_sum3 tester_burst start=200.025u count=30
+* The code changes on the 10th edge after reset release or unlock, the throw
+* follows about 60 ns later and three edges follow that. The locked bursts are
+* as long, to show that nothing makes.
+xclk0 clk_sum0 0 tester_burst start=48.025u count=14
+xclk1 clk_sum1 clk_sum0 tester_burst start=143.025u count=14
+xclk2 clk_sum2 clk_sum1 tester_burst start=146.025u count=14
+xclk3 clk_sum3 clk_sum2 tester_burst start=170.025u count=14
+xclk4 clk_raw clk_sum3 tester_burst start=200.025u count=14
 
 * RESET, KEY AND STATE
 * RST_N is low until both supplies are valid and again for each VCORE dropout.

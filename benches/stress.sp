@@ -31,13 +31,15 @@ xrs_rep0 com_meas pad_rep 0 sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrs_rep1 com_meas pad_rep 0 sky130_fd_pr__res_high_po w=5.73 l=5.8
 
 * CLOCK BURSTS
-* 50 MHz; each burst starts on a rising edge 102 ns before its STATE edge.
+* 50 MHz; each burst starts on a rising edge 102 ns before its STATE edge and
+* runs six edges past the controller's code change (the 5th edge from settled
+* park, the 11th between a throw and another state), as in the change deck.
 xclk0 clk_sum0 0 tester_burst start=0.125u period=20n count=25
-xclk1 clk_sum1 clk_sum0 tester_burst start=0.925u period=20n count=30
-xclk2 clk_sum2 clk_sum1 tester_burst start=1.925u period=20n count=30
-xclk3 clk_sum3 clk_sum2 tester_burst start=2.925u period=20n count=30
-xclk4 clk_sum4 clk_sum3 tester_burst start=3.925u period=20n count=30
-xclk5 clk_raw clk_sum4 tester_burst start=6.725u period=20n count=30
+xclk1 clk_sum1 clk_sum0 tester_burst start=0.925u period=20n count=17
+xclk2 clk_sum2 clk_sum1 tester_burst start=1.925u period=20n count=23
+xclk3 clk_sum3 clk_sum2 tester_burst start=2.925u period=20n count=23
+xclk4 clk_sum4 clk_sum3 tester_burst start=3.925u period=20n count=23
+xclk5 clk_raw clk_sum4 tester_burst start=6.725u period=20n count=23
 
 * RESET, KEY AND STATE
 * key 4'hA throughout; state: park, then 10 (B) at 1.027 us, 01 (A) at
