@@ -9,37 +9,45 @@ xp5 d vss m4 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 
 
 .subckt joitap_vdet vcore vlow vddio vss
 
-* A 200 um pfet chain sources 50 to 150 nA into sense through a cascode, and
-* a 36 um nfet gated by VCORE sinks it once VCORE passes 1.2 to 1.6 V over
-* the corners. The cascode's gate sits two diode drops below VDDIO, so the
-* chain's foot stays 0.4 to 1 V below VDDIO: the chain runs out of
-* saturation, as it did when it drove sense itself, but its 0.6 pF of gate
-* no longer loads sense. Sense carries a few fF and follows a falling VCORE
-* within about 0.3 us.
+* A 36 um nfet gated by VCORE sinks a reference current from sense. Near
+* 100 nA that nfet's gate voltage moves little with temperature, so the
+* release point follows its process corner and the reference, which is set
+* by a poly resistor and does not follow VDDIO. Sense gets 75 to 330 nA
+* over the corners (the current rises with temperature and falls with the
+* resistor corner) and puts the release between 1.17 and 1.47 V.
 
-* CHAIN AND CASCODE
-xsrc1 tap vddio vddio vss joitap_vdet_chain
-xsrc2 foot tap vddio vss joitap_vdet_chain
-xcas sense bias foot vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: keeps the load on sense to a few fF
+* CURRENT REFERENCE
+* Mirror ratios use copies of one device. In these models a pfet of twice
+* the width gave 1.08 times the current, not twice.
+xref1 gn gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gn sits at 0.5 to 0.95 V over the corners
+xref2 gp gn rs vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x xref1: 70 to 140 mV across the resistor
+xrref1 rs rmid vss sky130_fd_pr__res_high_po_0p35 l=900 $ 1.75 Mohm in all: 50 nA at tt
+xrref2 rmid vss vss sky130_fd_pr__res_high_po_0p35 l=900 $ as xrref1
+xmir1 gp gp vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long: little change with VDDIO
+xmir2 gn gp vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmir1
 
-* CASCODE BIAS
-* Below the pfet threshold nothing conducts here, so the capacitor holds
-* bias near VSS and the cascode open while VDDIO rises from zero.
-xdia1 drop1 drop1 vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide: its drop moves little with the sink's current
-xdia2 bias bias drop1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdia1
-xsink1 sink1 bias vddio vss joitap_vdet_chain
-xsink2 sink2 sink1 vddio vss joitap_vdet_chain
-xsink3 vss sink2 vddio vss joitap_vdet_chain
-xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF: several times the diodes' capacitance to VDDIO
+* START-UP
+* With the loop off, gn sits at VSS and the chain lifts st, so xstart pulls
+* gp down and sense follows VDDIO while VDDIO is too low for the loop. On a
+* fast VDDIO ramp xcst lifts st as well, because at -40 C and VDDIO 3.0 V the
+* loop alone takes about 7 us to start. A running loop holds st below 0.3 V.
+* The chain stays gated on VSS: gated on gp, it failed to start the loop at
+* -40 C.
+xstup1 st1 vddio vddio vss joitap_vdet_chain
+xstup2 st2 st1 vddio vss joitap_vdet_chain
+xstup3 st3 st2 vddio vss joitap_vdet_chain
+xstup4 st4 st3 vddio vss joitap_vdet_chain
+xstup5 st5 st4 vddio vss joitap_vdet_chain
+xstup6 st st5 vddio vss joitap_vdet_chain
+xstdn st gn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40x xref1's W/L: sinks the whole chain
+xcst st vddio sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF: kicks st on a fast VDDIO ramp
+xstart gp st vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: leaks little into gp
 
-* VCORE SINK
-xdn1 sense vcore dmid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 36 um in all: threshold 1.2 V at tt, 1.59 V at ss_cold_5v5
+* SOURCE AND VCORE SINK
+xsrc1 sense gp vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two copies of xmir1: 100 nA at tt
+xsrc2 sense gp vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsrc1
+xdn1 sense vcore dmid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 36 um in all: 100 nA at 1.25 V, tt
 xdn2 dmid vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xdn1
-
-* RAMP KICK
-* The chain's tap lags a fast VDDIO ramp by volts and sits within 0.5 V of
-* VDDIO once settled, so this pfet lifts sense only while VDDIO is rising.
-xkick sense tap vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: off in DC, leaks under 1 nA at 125 C
 
 * SENSE AND OUTPUT
 xsnn good sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4x the pfet's W/L: trips about 1 V above VSS

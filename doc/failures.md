@@ -150,6 +150,21 @@ run on the detector bench. The cascode bias costs current: the
 detector draws 79 nA at tt and 385 nA at ff_cold_5v5, against about 60 nA
 before.
 
+## VCORE detector threshold at the crossings
+
+At the crossings of the ranges the detector released at 0.98 V at ff_hot_3v0,
+at 1.05 V at ss_rclow_hot_3v0, and only at the top of the 20 us VCORE ramp at
+ss_cold_5v5 and fs_cold_5v5, because its pull-up current tripled from VDDIO
+3.0 to 5.5 V. At fs_cold_5v5 the flag also dropped from VDDIO 1.0 to 1.27 V on
+the 10 ms ramp: a VCORE fall after VDDIO had gone left sense at -0.47 V, and
+the cascode bias sat too close to VDDIO to lift it. Sense is now fed from a
+self-biased reference set by a poly resistor, with a start-up chain that also
+holds sense at VDDIO while VDDIO is low. The slow-ramp release spans 1.18 to
+1.47 V over the corners and crossings, and no case drops the flag below 1.0 V.
+The hold margin on a 3 us VCORE fall is thin at sf_cold_5v5, where the flag
+returns at 1.004 V, and with 30 mismatch samples 10 lose the flag for up to
+480 ns there. The detector draws 190 to 720 nA.
+
 ## A direct change to continuity left a throw closed
 
 With the gp2 pull-ups released as soon as the decoder saw code 11, a change
