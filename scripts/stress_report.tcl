@@ -109,7 +109,7 @@ foreach corner $corners {
 lappend lines ""
 
 lappend lines "## Gate voltage" ""
-lappend lines "Gate to channel is an nfet's gate against the lower of its terminals and a pfet's against the higher, which bounds the channel whenever one forms. It covers the core's switches (both gates of each throw, the mid shunts and the pad shunt) and every device of the gp2 drive. The row gate_channel_stress holds it at 5.5 V (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V FETs). Gate to any terminal takes the gate against both terminals in both directions, and so also counts an off device whose gate sits above its drain. The shifters, the decode and the controller have every node between their supply rails and were not read device by device." ""
+lappend lines "Gate to channel is an nfet's gate against the lower of its terminals and a pfet's against the higher, which bounds the channel whenever one forms. It covers the core's switches (both gates of each throw, the mid shunts and the pad shunt) and every device of the gp2 drive. The row gate_channel_stress holds it at 5.5 V (SkyWater SKY130 PDK documentation, Device Details, 5.0V/10.5V FETs). Gate to any terminal takes the gate against both terminals in both directions, and so also counts an off device whose gate sits above its drain. The devices of the shifters, the decode, the detector and the controller were not read one by one." ""
 lappend lines "| Corner | Changes (V) | Continuity (V) | Gate to any terminal (V) |"
 lappend lines "|---|---|---|---|"
 foreach corner $corners {
@@ -124,6 +124,8 @@ lassign [dict get $worst gate_channel_change_v] change change_corner
 lassign [dict get $worst gate_terminal_v] any any_corner
 lappend lines ""
 lappend lines "The worst gate to channel is [show $change] V over the changes ($change_corner) and [show $cont] V in continuity ($cont_corner). The worst gate to any terminal is [show $any] V at $any_corner."
+set bar_verdict [expr {max($change, $cont) <= 5.5 ? "meets" : "misses"}]
+lappend lines "" "The gate to channel therefore $bar_verdict the 5.5 V of the row. At VDDIO 5.5 V every switch that is on sits at that rating by design, so any line coupled above VDDIO exceeds it; doc/attempts/gate_channel_stress.md records what sets the figure and three attempts at it."
 
 set handle [open $out w]
 puts $handle [join $lines \n]

@@ -52,56 +52,60 @@ mid_a and mid_b.
 ## Results
 
 Every figure below was made by `bash .ci/run` (which runs `make test`) on a
-clean clone of commit f609257 on this 8-core machine, started at 04:45 UTC.
-joitap_core is simulated from its extracted layout (capacitance only); the
-controller, shifters, driver, ESD cell and the junction devices of the top
-are schematic, although signoff words every row of this kind-models
-configuration "on the schematic". Rows run at the five corners of the
-specification (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5) and
-with 8 fixed-seed mismatch samples where a row asks for them.
-signoff/core.toml, the drawn core alone, ended in SIGNOFF PASS.
+clean clone of commit be5d7ca, on this 8-core machine with an empty HOME,
+started 2026-12-24 08:29 UTC. The run took 33 min 53 s of wall time, above
+the aim of 30 minutes (listed as ci_time). signoff/core.toml, the drawn core
+alone, ended in SIGNOFF PASS, and signoff/joitap.toml in SIGNOFF OPEN: its
+only miss, the gate-to-channel row, is listed in signoff/pending with its
+figure.
 
-That run is not green. The dcerr bench timed out at ss_cold_5v5 after its
-5 minutes (the DC sweep steps through gmin at every point at -40 C and
-5.5 V since the npn units sit on the mid nodes), so the DC transfer error row
-reads "not measured" below; the other four corners gave 0.41 to 0.74 mV.
-The bench's budget is now 15 minutes, like ron's. Rerun alone at
-ss_cold_5v5 on the idle machine (`signoff sim`, commit 5b8d138), dcerr read
-0.725 mV in 3 min 38 s; the whole run has not been repeated since. The
-run's wall time was over 45 minutes, above the CI's aim of 30 minutes.
+joitap_core is simulated from its extracted layout (capacitance only); the
+controller runs as kit cells from the netlist that OpenROAD's write_cdl
+writes, and the shifters, driver, detector, ESD cell and the junction devices
+of the top are schematic. signoff words every row of this kind-models
+configuration "on the schematic" all the same. Rows run at the five corners
+of the specification (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5)
+and with 8 fixed-seed mismatch samples where a row asks for them. The model,
+controller and flow rows are judged once. The four planted faults (two in
+circuits, one in the layout, one in the RTL) were each caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole mux through every state, failed checks, typical corner | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 671.07 | ohm | ss_cold_3v0 | 317.77 | 671.07 | met on the schematic |
-| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 98.669 | dB | ss_cold_3v0 | 98.669 | 100.05 | met on the schematic |
-| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5302 | MHz | ss_cold_3v0 | 9.5302 | 11.252 | met on the schematic |
-| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 |  | mV |  |  |  | not measured |
-| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.482 | ns | ff_cold_5v5 | 13.482 | 49.187 | met on the schematic |
-| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.401 | ns | ff_cold_5v5 sample 7 | 13.401 | 13.543 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 662.14 | 717.06 | met on the schematic |
-| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.081156 | uA | tt | 0.081156 | 0.081156 | met on the schematic |
+| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 98.667 | dB | ss_cold_3v0 | 98.667 | 100.05 | met on the schematic |
+| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5344 | MHz | ss_cold_3v0 | 9.5344 | 11.257 | met on the schematic |
+| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74352 | mV | ff_hot_5v5 | 0.41023 | 0.74352 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.481 | ns | ff_cold_5v5 | 13.481 | 49.185 | met on the schematic |
+| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.433 | ns | ff_cold_5v5 sample 2 | 13.433 | 13.528 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 662.98 | 717.06 | met on the schematic |
+| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.24881 | uA | tt | 0.24881 | 0.24881 | met on the schematic |
 | Off-state pad leakage at 125 C | at most 10 | 9.9352 | nA | ff_cold_5v5 temp=125 | 4.822 | 9.9352 | met on the schematic (stretch) |
 | Time with any throw closed during power-up in either supply order, controller locked | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Time with any throw closed during power-up in either supply order, mismatch samples | at most 0 | 0 | ns | tt sample 1 | 0 | 0 | met on the schematic |
-| Verilog-A model against the transistors, mid-scale on-resistance | at most 10 |  | % |  |  |  | not measured |
-| Controller self-checking bench, failed checks | at most 0 |  | checks |  |  |  | not measured |
-| Controller reset test in Icarus, outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Controller proof, input sequences that reach both-on | at most 0 |  | traces |  |  |  | not measured |
-| Controller after routing, worst setup slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after routing, worst hold slack over slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Controller after routing, router and antenna violations | at most 0 |  | violations |  |  |  | not measured |
-| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.69527 | uA | ff_hot_5v5 | 0.49815 | 0.69527 | met on the schematic |
-| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 1.6964 | uA | ff_hot_5v5 | 0.008977 | 1.6964 | met on the schematic |
-| Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 4.6549 | V | ss_cold_5v5 | 2.4304 | 4.6549 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.492 | ns | ff_cold_5v5 | 13.492 | 49.163 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 389 | ns | ss_cold_3v0 | 331.39 | 389 | met on the schematic |
-| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 11.558 | mV | ff_hot_5v5 | 6.758 | 11.558 | missed on the schematic |
+| Verilog-A model against the transistors, mid-scale on-resistance | at most 10 | 3.41 | % | ss_cold_3v0 | 1.284 | 3.41 | met |
+| Controller self-checking bench, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Controller reset test in Icarus, outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Controller proof, input sequences that reach both-on | at most 0 | 0 | traces | tt | 0 | 0 | met |
+| Controller after routing, worst setup slack over slow and fast corners | at least 0 | 13.305 | ns | tt | 13.305 | 13.305 | met |
+| Controller after routing, worst hold slack over slow and fast corners | at least 0 | 0.0935 | ns | tt | 0.0935 | 0.0935 | met |
+| Controller after routing, router and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.72497 | uA | ff_hot_5v5 | 0.55423 | 0.72497 | met on the schematic |
+| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 1.6962 | uA | ff_hot_5v5 | 0.0095921 | 1.6962 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 4.655 | V | ss_cold_5v5 | 2.4306 | 4.655 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.483 | ns | ff_cold_5v5 | 13.483 | 49.16 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 387.73 | ns | ss_cold_3v0 | 331.38 | 387.73 | met on the schematic |
+| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.682 | mV | ff_cold_5v5 | 3.283 | 5.682 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, over both power-up orders, power-down and VCORE dropouts, whole mux | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Throws that fail to pass their input after power-up and after each VCORE dropout, whole mux | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| VCORE at which the VCORE-absent flag releases on a slow VCORE ramp, detector block | at most 1620 | 1592.9 | mV | ss_cold_5v5 | 1199.6 | 1592.9 | met on the schematic |
+| VCORE at which the VCORE-absent flag releases on a slow VCORE ramp, detector block | at most 1620 | 1470.9 | mV | ff_hot_5v5 | 1249.6 | 1470.9 | met on the schematic |
+| Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.3374 | mA/um | ff_cold_5v5 | 0.15184 | 0.3374 | met on the schematic |
+| Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6504 | V | ss_cold_5v5 | 3.3773 | 5.6504 | missed on the schematic |
+
+The datasheet (doc/datasheet.md) and the stress report (doc/stress.md) take
+their figures from the same run.
 
 ## Layout
 
@@ -119,11 +123,14 @@ it.
   the p+ of TG2's PMOS at COM is forward biased into its n-well. Its channel
   stays off, but the lateral PNP from that p+ to the p+ at mid is in no
   model of the kit and is not simulated.
-- The VCORE-absent flag releases at 1.20 V (tt) to 1.59 V (ss_cold_5v5) of
-  VCORE on a slow ramp, 27 mV under the lowest valid VCORE at ss_cold_5v5.
-  On a 3 us VCORE fall at tt it returns at 1.015 V, 15 mV above the 1.0 V
-  that the detector rows hold. Mismatch of the detector is not simulated on
-  its own bench.
+- The VCORE-absent detector releases park at 1.25 V (tt) to 1.47 V
+  (ff_hot_5v5) of VCORE on a slow ramp, and at 1.18 to 1.47 V over the
+  crossings of the ranges. Its flag returns only 4 mV above 1.0 V on a 3 us
+  VCORE fall at sf_cold_5v5, and in 30 mismatch samples at that crossing
+  (not a locked corner) 10 let it go for up to 480 ns. It draws 190 to
+  720 nA from VDDIO.
+- The pad leakage at 125 C reads 13.5 nA at the sf crossings, above the
+  10 nA of its stretch row (doc/crossings.md).
 - At VDDIO 5.5 V every switch that is on sits at the 5.5 V gate rating, and
   gate lines coupled above VDDIO on a throw change exceed it by up to 0.15 V
   for a few nanoseconds (row gate_channel_stress, listed in signoff/pending,

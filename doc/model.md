@@ -37,7 +37,7 @@ The figure that the lock holds is ron_error_pct, the error of the model's mid-sc
 | ff_cold_5v5 | 2.02 | 16.47 | 0.954 | 0.417 | 9.03 | 0.985 | 0.374 | 1.075 | 167.8 | 266.9 | 75.2 | 86.9 | 32.8 | 1.53 |
 | ff_hot_5v5 | 2.02 | 7.46 | 0.761 | 0.283 | 4.40 | 0.638 | 0.222 | 1.067 | 181.0 | 412.2 | 76.2 | 87.8 | 33.7 | 7.08 |
 
-These come from one run at every corner, `signoff sim signoff/joitap.toml model -j 1 --out build/model/all`, on the drawn core as extracted in that run. The fit meets its own four points within 0.31 %.
+These come from one run at every corner, `signoff sim signoff/joitap.toml model -j 1 --out build/model/all`, on the drawn core as extracted in that run. The fit meets its own four points within 0.31 %. The model bench of the clean-clone sign-off run of commit be5d7ca (`bash .ci/run`, 2026-12-24 08:29 UTC), with the 8 um pad shunt and the present detector, printed the same parameters to every digit shown.
 
 ## Records
 

@@ -1,0 +1,211 @@
+# Joitap datasheet
+
+Joitap is a two-throw analog test multiplexer with its pad front end, on
+SKY130, for power-management chips. A production tester unlocks it with a
+key and then reads one of two internal nodes (IN_A, IN_B), such as the
+reference and a scaled battery sense, at one shared pad. The signal path is
+passive: two reflective series-shunt throws, a 200 ohm poly series resistor
+and dual diodes at the pad. A 1.8 V controller selects the state, and a
+break-before-make driver in the VDDIO domain decodes it, so no code,
+glitch or power-up value of the control path can close both throws.
+
+Supplies are VDDIO 3.0 to 5.5 V and VCORE 1.62 to 1.98 V, from -40 to 125 C.
+Errors are untrimmed.
+
+```
+ CLK RST_N KEY[3:0] STATE[1:0]          VCORE | VDDIO
+        |                                     |
+  +------------+ code[1:0]  +----------+ c0,c1  +------------------+ gn gp gp2 sh (a, b)
+  | joitap_ctrl|----------->| 2 x      |------->| joitap_bbm       |----------------+
+  | (hd cells) |            | joitap_ls|<-vlow--| decode + BBM     | sh_p           |
+  +------------+            +----------+        | VCORE-absent     |<-- COM         |
+                                                +------------------+                v
+ IN_A --[TG1a]--ma--[TG2a]--+                    +-------------------- joitap_core -+
+         shunt a: ma to VSS |                    | 2 x joitap_throw, pad shunt,     |
+ IN_B --[TG1b]--mb--[TG2b]--+-- COM --[R_series]-- PAD --+-- pad shunt to VSS       |
+         shunt b: mb to VSS                      +-------|--------------------------+
+                                                    joitap_esd: diode to VDDIO, diode from VSS
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDIO | supply | | 3.0 to 5.5 V, the signal path, level shifters, decode and drivers |
+| VCORE | supply | | 1.62 to 1.98 V, the controller |
+| VSS | ground | | common ground and substrate |
+| PAD | analog | VDDIO | test pad, 10 pF and 10 Mohm of tester load assumed |
+| IN_A, IN_B | analog | VDDIO | internal nodes, 0.2 V to VDDIO - 0.2 V, source impedance 1 kohm assumed |
+| CLK | input | VCORE | controller clock, 20 to 50 MHz; it may stop while a state is held |
+| RST_N | input | VCORE | asynchronous reset, active low, forces park |
+| KEY[3:0] | input | VCORE | unlock key, 4'hA |
+| STATE[1:0] | input | VCORE | requested state, taken only while unlocked |
+
+## States
+
+| STATE | State | Throw A | Throw B | Mid shunts | Pad shunt | PAD reads |
+|---|---|---|---|---|---|---|
+| 00 | park | open | open | both on | on | VSS |
+| 01 | throw A | closed | open | B on | off | IN_A |
+| 10 | throw B | open | closed | A on | off | IN_B |
+| 11 | continuity | open | open | off | off | the pad diodes under a forced current |
+
+Park also holds during reset, while the controller is locked and while
+VCORE is absent.
+
+## Tester's entry sequence
+
+KEY and STATE are synchronised by two flops each and taken only after two
+equal samples, so a bit skew caught across one clock edge is never acted on.
+Every change passes through six clock cycles of park (PARK_CYCLES). The
+edges below count rising CLK edges after KEY or STATE have settled.
+
+| Step | Tester action | Controller response | 20 MHz | 50 MHz |
+|---|---|---|---|---|
+| 1 | power both supplies in either order, RST_N low | park | | |
+| 2 | release RST_N once both supplies are valid | park | | |
+| 3 | KEY = 4'hA and STATE = target, together | unlock on the 4th edge, throw made on the 10th | 500 ns | 200 ns |
+| 4 | STATE = new throw | park on the 5th edge, new throw made on the 11th | 550 ns | 220 ns |
+| 5 | STATE = 11 from a throw | park on the 5th edge, continuity on the 11th | 550 ns | 220 ns |
+| 6 | STATE = 00 from a throw or continuity | park on the 5th edge | 250 ns | 100 ns |
+| 7 | STATE = a throw or 11 from settled park | made on the 5th edge | 250 ns | 100 ns |
+| 8 | KEY other than 4'hA | park on the 5th edge, locked | 250 ns | 100 ns |
+
+The times are edge counts times the clock period. The level shifters and
+the break-before-make driver then take about 55 ns from the controller's code
+edge to the make at ss_cold_3v0 (53 to 58 ns in a change bench run at that
+corner), and the pad settles through the throw, R_series and 10 pF. From
+the STATE edge to the pad within 0.1 % of its final value we measured 717 ns
+at 20 MHz and 388 ns at 50 MHz, worst over the corners (rows settling and
+settling_50mhz). The edge counts were read from an Icarus simulation of
+rtl/joitap_ctrl.sv with the inputs applied between edges. The clock may stop
+once the pad has settled, and the state holds without it.
+
+## Power sequence
+
+- VDDIO and VCORE may come up in either order. RST_N should be held low
+  until both are valid. The VCORE-absent detector holds the decode in park
+  while VCORE is below 1.25 to 1.47 V (over the corners, slow
+  ramp), whatever the controller's outputs are, and clears both level
+  shifters. No throw was closed at any instant of either power-up order,
+  power-down or a VCORE dropout (rows startup and startup_mismatch,
+  0 ns).
+- VDDIO must be up before any input is driven. With VDDIO at 0 V every
+  PMOS gate sits at 0 V and each transmission gate conducts: a check of the
+  first cut at tt drew 0.22 mA from IN_A at 1.2 V and 1.9 mA from IN_B at
+  3.0 V, each through 1 kohm. This was not repeated on the present circuit.
+  The four-throw version is planned with a power-down-tolerant pad.
+
+## Electrical characteristics
+
+Every figure below is from run S (see the end of this note). "Extracted"
+means that joitap_core was simulated from its extracted layout, with the
+controller as kit cells and the shifters, driver, detector, ESD cell and the
+junction devices of the top as schematic. The worst is taken over the five
+corners (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5), at 125 C for
+leakage, and over 8 mismatch samples where stated.
+
+| Parameter | Conditions | Worst | Over the corners | Limit | Unit | Source |
+|---|---|---|---|---|---|---|
+| On-path resistance, IN to PAD | 0.2 V to VDDIO - 0.2 V, either throw | 671 | 318 to 671 | at most 1200 | ohm | extracted |
+| On-resistance flatness | worst less least over the range | 322 (ss_cold_3v0) | 71 to 322 | | ohm | extracted |
+| Isolation, off throw to PAD | 10 MHz, 1 kohm source | 98.7 | 98.7 to 100.1 | at least 60 | dB | extracted |
+| -3 dB bandwidth | 1 kohm source, 10 pF pad load | 9.53 | 9.53 to 11.26 | at least 3 | MHz | extracted |
+| DC transfer error | 1 kohm source, 10 Mohm load, off-throw leakage | 0.74 | 0.41 to 0.74 | at most 3 | mV | extracted |
+| Break-before-make gap | whole mux, 20 MHz | 13.48 | 13.48 to 49.19 | at least 5 | ns | extracted |
+| Break-before-make gap | 8 mismatch samples, ff_cold_5v5 | 13.43 | 13.43 to 13.53 | at least 5 | ns | extracted |
+| Break-before-make gap | whole mux, 50 MHz | 13.48 | 13.48 to 49.16 | at least 5 | ns | extracted |
+| Settling to 0.1 % from the STATE edge | 20 MHz | 717 | 663 to 717 | at most 1000 | ns | extracted |
+| Settling to 0.1 % from the STATE edge | 50 MHz | 388 | 331 to 388 | at most 1000 | ns | extracted |
+| Static current, VDDIO plus VCORE | tt, clock stopped, held state | 0.249 | | at most 2 | uA | extracted |
+| Off-state pad leakage | 125 C | 9.94 | 4.82 to 9.94 | at most 10 (stretch) | nA | extracted |
+| Time with a throw closed at power-up | either order, locked, with 8 samples | 0 | 0 | 0 | ns | extracted |
+| Input current in continuity | +100 uA and -100 uA forced, whole mux | 0.72 | 0.55 to 0.72 | at most 10 | uA | extracted |
+| Input current in continuity, settled | operating points and a 1 ms hold | 1.70 | 0.01 to 1.70 | at most 10 | uA | extracted |
+| Pad at each make after park | 50 MHz | 5.68 | 3.28 to 5.68 | at most 10 | mV | extracted |
+| VCORE at which park is released | slow VCORE ramp, detector bench | 1471 | 1250 to 1471 | at most 1620 | mV | schematic |
+| Flag released below VCORE 1.0 V | ramps and dropouts, whole mux and detector | 0 | 0 | 0 | ns | extracted, schematic |
+| Peak R_series current | each throw change, 1 us from STATE | 0.337 | 0.152 to 0.337 | at most 0.5 | mA/um | extracted |
+| Gate to channel, core switches and gp2 drive | changes and continuity | 5.65 | 3.38 to 5.65 | at most 5.5 (missed) | V | extracted |
+| Gate to channel, gp2 drive | continuity with +-100 uA forced, whole mux | 4.66 | 2.43 to 4.66 | at most 5.5 | V | extracted |
+| Model error, mid-scale on-resistance | against the extracted core | 3.41 | 1.28 to 3.41 | at most 10 | % | model |
+| Controller checks, unknown outputs, both-on traces | bench, reset test, proof | 0, 0, 0 | | 0 | | RTL |
+| Controller setup and hold slack | routed, slow and fast, 5 % derate, 50 MHz | 13.30 and 0.094 | | at least 0 | ns | routed |
+| Controller routing violations | router and antenna | 0 | | 0 | | routed |
+
+The gate-to-channel row is not met at the 5.5 V corners: doc/stress.md gives
+its figures by corner.
+
+## Test engineer's figures
+
+| Figure | Conditions | Worst | Over the corners | Unit | Source |
+|---|---|---|---|---|---|
+| Charge onto the pad when the pad shunt opens | 10 pF pad, from park, 20 and 50 MHz | -0.057 (ff_cold_5v5) | -0.033 to -0.057 | pC | extracted |
+| Charge onto the pad when a throw makes | fall of the pad within 5 ns of the make, times 10 pF | -0.080 (ss_cold_3v0) | -0.004 to -0.080 | pC | extracted |
+| On-resistance flatness | worst less least, 0.2 V to VDDIO - 0.2 V | 322 (ss_cold_3v0) | 71 to 322 | ohm | extracted |
+| Ron x Coff of a throw | mid-scale, gates only, Coff = cds/2 | 6.35 (ss_cold_3v0) | 1.50 to 6.35 | ps | model |
+| VDDIO current peak over a change | stress bench, 50 MHz | 3.22 (ff_cold_5v5) | 1.09 to 3.22 | mA | extracted |
+| VDDIO charge over a change | 1 us from STATE | 20.8 (ss_cold_5v5) | 8.8 to 20.8 | pC | extracted |
+| Vertical NPN collector current | largest, at an n+ drain in an isolated p-well | 0.47 (ss_cold_5v5) | 0.20 to 0.47 | mA | extracted |
+
+- Both charges pull the pad below VSS. The first is the pad shunt's channel
+  and overlap charge (pad at the make, 10 pF times pad_make_mv of the change
+  and change50 benches). The second is the net charge of a throw's gate swing,
+  read as the pad's fall within 5 ns of the make (pad_kick_mv). A rise of the
+  pad at the make can't be told from the signal, so that figure is a lower
+  bound on the charge.
+- The throw's figure of merit is its on-resistance at mid-scale without
+  R_series, (ron_mid_model_ohm - rs_ohm), times the series off capacitance of
+  its two gates, cds/2, from the model bench's parameters. This is the figure
+  that an SOI switch design optimises (RF Switch Design, Major Qualifying
+  Project, Worcester Polytechnic Institute, section 4.1.4). By corner it is 5.09 ps (tt), 6.35 ps (ss_cold_3v0), 1.95 ps
+  (ss_cold_5v5), 1.50 ps (ff_cold_5v5) and 2.54 ps (ff_hot_5v5).
+- The on-resistance peaks near the crossover of the NMOS and the PMOS, at
+  2.0 V at ss_cold_3v0 and 2.5 V at tt, as the on-resistance curve shows.
+
+## Curves
+
+On-resistance from IN to PAD against signal, at each corner, from the
+Verilog-A model fitted to the extracted core (run S):
+
+![On-resistance against signal](ron.png)
+
+One throw change at tt, A (IN_A at 0.2 V) to B (IN_B at VDDIO - 0.2 V),
+from the STATE edge, 20 MHz clock (run S, extracted core):
+
+![Throw change](change.png)
+
+Insertion loss of a closed throw and isolation of an open throw against
+frequency, 1 kohm sources and 10 pF at the pad, from the model
+(run S). The model lacks the coupling of COM to TG2's gate line, so
+its isolation reads about 13 dB better at 10 MHz than the transistors
+(98.7 dB, row isolation).
+
+![Insertion loss and isolation](frequency.png)
+
+The drawn core, 62.4 um x 39.7 um:
+
+![joitap_core](core.png)
+
+## Pad protection
+
+The pad has a diode_pd2nw_05v5 of 4 um x 25 um to VDDIO and a
+diode_pw2nd_05v5 of 6 um x 25 um from VSS, behind R_series from the throws
+(two res_high_po legs of 5.73 um x 5.8 um in parallel, 200 ohm). No ESD
+rating is simulated or claimed.
+
+## How the figures were made
+
+- Run S is `bash .ci/run` on a clean clone of commit be5d7ca, on this 8-core
+  machine, started 2026-12-24 08:29 UTC, 33 min 53 s of wall time. It ended in
+  SIGNOFF OPEN for signoff/joitap.toml (every miss listed in signoff/pending)
+  and SIGNOFF PASS for signoff/core.toml. The table above is its
+  spec/table.md; the other figures were read from its bench logs.
+- The plots come from `make datasheet-plots DATASHEET_RUN=...` pointed at
+  run S: the on-resistance and frequency curves from the model with the
+  parameters that run S's model bench fitted (`make model-records`), the
+  change from run S's change bench at tt.
+- The edge counts of the entry sequence are from an Icarus simulation of the
+  RTL, not from a sign-off run.
+- The power-down figures with VDDIO absent are from a check of the first cut,
+  as said above.
