@@ -39,9 +39,10 @@ passives, which the kit offers.
   under that folder.
 - The leak bench runs at 125 C at every crossing, as the row pad_leakage asks, so a cold
   crossing's leakage is that of its hot twin.
-- This record comes from `tclsh scripts/crossings.tcl --reuse --jobs=1`.
-  It read back the 84 runs kept by earlier calls of the same script.
-- We ran them from 2026-12-24 06:36 UTC over 45 minutes, two at a time with one ngspice thread
+- This record comes from `tclsh scripts/crossings.tcl --reuse --jobs=2`.
+  It read back 36 runs kept by earlier calls of the same script and ran
+  48 again.
+- We ran them from 2026-12-24 06:36 UTC over 194 minutes, two at a time with one ngspice thread
   each, on a machine with 8 cores that other simulations shared.
 - A row's verdict is the one that signoff printed for the run. The level shifter, the
   driver and the detector have no rows, so we held their figures to the bars listed
@@ -75,18 +76,18 @@ The verdicts hold these runs to the following rows and bars.
 
 | Crossing | Gap (ns) | Make delay (ns) | Both on | Overlaps | Wrong states | Idle (nA) | VDDIO peak (mA) | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_3v0 | 48.92 | 59.46 | 0 | 0 | 0 | 58.33 | 0.7239 | met |
-| ss_cold_5v5 | 22.02 | 28.25 | 0 | 0 | 0 | 321.9 | 2.541 | met |
-| ff_hot_3v0 | 46.83 | 56.16 | 0 | 0 | 0 | 100.2 | 0.7112 | met |
-| ff_hot_3v0_lowcore | 46.83 | 56.24 | 0 | 0 | 0 | 100.4 | 0.732 | met |
-| ss_rclow_cold_3v0 | 38.09 | 47.01 | 0 | 0 | 0 | 58.27 | 0.7633 | met |
-| ss_rclow_hot_3v0 | 64.47 | 76.06 | 0 | 0 | 0 | 55.49 | 0.634 | met |
-| ff_rchigh_cold_5v5 | 17.13 | 22.6 | 0 | 0 | 0 | 400 | 2.585 | met |
-| ff_rchigh_hot_5v5 | 31.75 | 38.85 | 0 | 0 | 0 | 344.9 | 2.041 | met |
-| sf_cold_5v5 | 16.73 | 22.5 | 0 | 0 | 0 | 342.1 | 2.562 | met |
-| sf_hot_5v5 | 31.02 | 38.31 | 0 | 0 | 0 | 425.6 | 2 | met |
-| fs_cold_5v5 | 17.28 | 22.72 | 0 | 0 | 0 | 369.8 | 2.555 | met |
-| fs_hot_5v5 | 31.79 | 38.91 | 0 | 0 | 0 | 254.6 | 2.001 | met |
+| ss_cold_3v0 | 48.92 | 59.46 | 0 | 0 | 0 | 194.2 | 0.7233 | met |
+| ss_cold_5v5 | 22.02 | 28.25 | 0 | 0 | 0 | 380.7 | 2.541 | met |
+| ff_hot_3v0 | 46.83 | 56.16 | 0 | 0 | 0 | 385.8 | 0.7115 | met |
+| ff_hot_3v0_lowcore | 46.83 | 56.23 | 0 | 0 | 0 | 391.2 | 0.7321 | met |
+| ss_rclow_cold_3v0 | 38.09 | 47.01 | 0 | 0 | 0 | 242.2 | 0.7641 | met |
+| ss_rclow_hot_3v0 | 64.47 | 76.06 | 0 | 0 | 0 | 339.6 | 0.6343 | met |
+| ff_rchigh_cold_5v5 | 17.13 | 22.6 | 0 | 0 | 0 | 513.6 | 2.586 | met |
+| ff_rchigh_hot_5v5 | 31.75 | 38.85 | 0 | 0 | 0 | 657.7 | 2.041 | met |
+| sf_cold_5v5 | 16.73 | 22.5 | 0 | 0 | 0 | 396.9 | 2.562 | met |
+| sf_hot_5v5 | 31.01 | 38.31 | 0 | 0 | 0 | 627.7 | 2.001 | met |
+| fs_cold_5v5 | 17.28 | 22.72 | 0 | 0 | 0 | 433.7 | 2.555 | met |
+| fs_hot_5v5 | 31.79 | 38.91 | 0 | 0 | 0 | 457.4 | 2 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -185,18 +186,18 @@ The verdicts hold these runs to the following rows and bars.
 
 | Crossing | Flag lost (ns) | Release, slow ramp (mV) | Release, 20 us ramp (mV) | Idle (nA) | Verdict |
 |---|---|---|---|---|---|
-| ss_cold_3v0 | 0 | 1218 | 1393 | 53.88 | met |
-| ss_cold_5v5 | 0 | 1593 | 1620 | 308.2 | missed, release_fast_mv 1620 (below 1620) |
-| ff_hot_3v0 | 9178 | 984.7 | 1094 | 53.69 | missed, row detector_ramps missed at 9178 ns (at most 0), flag_release_ns 9178 (at most 0) |
-| ff_hot_3v0_lowcore | 12216 | 983.7 | 1078 | 53.97 | missed, row detector_ramps missed at 1.222e+04 ns (at most 0), flag_release_ns 12216 (at most 0) |
-| ss_rclow_cold_3v0 | 0 | 1216 | 1387 | 53.72 | met |
-| ss_rclow_hot_3v0 | 1856 | 1046 | 1160 | 40.32 | missed, row detector_ramps missed at 1856 ns (at most 0), flag_release_ns 1856 (at most 0) |
-| ff_rchigh_cold_5v5 | 0 | 1492 | 1546 | 385.3 | met |
-| ff_rchigh_hot_5v5 | 0 | 1248 | 1334 | 246.4 | met |
-| sf_cold_5v5 | 0 | 1473 | 1523 | 330.2 | met |
-| sf_hot_5v5 | 0 | 1233 | 1313 | 239 | met |
-| fs_cold_5v5 | 531750 | 1606 | 1620 | 357.8 | missed, row detector_ramps missed at 531750 ns (at most 0), flag_release_ns 531750 (at most 0), release_fast_mv 1620 (below 1620) |
-| fs_hot_5v5 | 0 | 1352 | 1430 | 223.6 | met |
+| ss_cold_3v0 | 0 | 1266 | 1316 | 189.5 | met |
+| ss_cold_5v5 | 0 | 1300 | 1365 | 367 | met |
+| ff_hot_3v0 | 0 | 1274 | 1324 | 339.3 | met |
+| ff_hot_3v0_lowcore | 0 | 1274 | 1316 | 344.7 | met |
+| ss_rclow_cold_3v0 | 0 | 1321 | 1367 | 237.6 | met |
+| ss_rclow_hot_3v0 | 0 | 1424 | 1475 | 324.4 | met |
+| ff_rchigh_cold_5v5 | 0 | 1250 | 1289 | 498.9 | met |
+| ff_rchigh_hot_5v5 | 0 | 1361 | 1391 | 559.3 | met |
+| sf_cold_5v5 | 0 | 1176 | 1240 | 385.1 | met |
+| sf_hot_5v5 | 0 | 1247 | 1318 | 441.1 | met |
+| fs_cold_5v5 | 0 | 1340 | 1400 | 421.7 | met |
+| fs_hot_5v5 | 0 | 1424 | 1491 | 426.4 | met |
 
 The verdicts hold these runs to the following rows and bars.
 
@@ -210,16 +211,6 @@ The verdicts hold these runs to the following rows and bars.
 
 - leak at sf_cold_5v5, row pad_leakage missed at 13.49 nA (at most 10), a stretch row
 - leak at sf_hot_5v5, row pad_leakage missed at 13.49 nA (at most 10), a stretch row
-- vdet at ss_cold_5v5, release_fast_mv 1620 (below 1620)
-- vdet at ff_hot_3v0, row detector_ramps missed at 9178 ns (at most 0)
-- vdet at ff_hot_3v0, flag_release_ns 9178 (at most 0)
-- vdet at ff_hot_3v0_lowcore, row detector_ramps missed at 1.222e+04 ns (at most 0)
-- vdet at ff_hot_3v0_lowcore, flag_release_ns 12216 (at most 0)
-- vdet at ss_rclow_hot_3v0, row detector_ramps missed at 1856 ns (at most 0)
-- vdet at ss_rclow_hot_3v0, flag_release_ns 1856 (at most 0)
-- vdet at fs_cold_5v5, row detector_ramps missed at 531750 ns (at most 0)
-- vdet at fs_cold_5v5, flag_release_ns 531750 (at most 0)
-- vdet at fs_cold_5v5, release_fast_mv 1620 (below 1620)
 
 ## Not run
 
