@@ -106,6 +106,9 @@ circuits, one in the layout, one in the RTL) were each caught.
 
 The datasheet (doc/datasheet.md) and the stress report (doc/stress.md) take
 their figures from the same run.
+Commits after be5d7ca changed only doc/, this README and the wording of the
+stress report's generator (whose tests pass); the crossings record in
+doc/crossings.md was rerun with the present cells after that run.
 
 ## Layout
 
