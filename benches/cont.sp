@@ -27,6 +27,7 @@ set op_ua = 0
 set op_stress = 0
 set op_lag = 0
 set op_points = 0
+set op_lift = -1
 
 * OPERATING POINTS
 * Each input low or high, +100 uA and -100 uA.
@@ -41,15 +42,18 @@ foreach level_a 0.2 $vtop
       let pad_v = v(pad)
       let top = max(v(vddio), v(xpath.com))
       let lag = max(top - v(xpath.gp2_a), top - v(xpath.gp2_b))
+      let lift_mv = (v(xpath.nw_c) - v(vddio)) * 1e3
       echo "inputs $level_a and $level_b V, force $force: $&in_ua uA, pad $&pad_v V, gp2 $&lag V below the higher of VDDIO and COM"
 .include $ROOT/benches/drive_stress.inc
       let worst_ua = max($op_ua, in_ua)
       let worst_stress = max($op_stress, drive_stress_v)
       let worst_lag = max($op_lag, lag)
+      let worst_lift = max($op_lift, lift_mv)
       let count = $op_points + 1
       set op_ua = "$&worst_ua"
       set op_stress = "$&worst_stress"
       set op_lag = "$&worst_lag"
+      set op_lift = "$&worst_lift"
       set op_points = "$&count"
     end
   end
@@ -65,6 +69,8 @@ meas tran plus_ua max in_ua from=450u to=500u
 meas tran minus_ua max in_ua from=950u to=1m
 meas tran plus_pad find v(pad) at=500u
 meas tran minus_pad find v(pad) at=1m
+let lift_tran = (v(xpath.nw_c) - v(vddio)) * 1e3
+meas tran plus_lift max lift_tran from=450u to=500u
 .include $ROOT/benches/drive_stress.inc
 let held_ua = max(plus_ua, minus_ua)
 
@@ -79,6 +85,8 @@ if ok
   echo "cont_settled_ua = $&cont_settled_ua"
   echo "cont_stress_v = $&cont_stress_v"
   echo "gp2_lag_v = $op_lag"
+  let well_lift_mv = max($op_lift, plus_lift)
+  echo "well_lift_mv = $&well_lift_mv"
 else
   echo "continuity check failed: $op_points operating points, pad $&plus_pad and $&minus_pad V"
 end

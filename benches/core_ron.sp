@@ -28,7 +28,8 @@ vsh_p sh_p_src 0 0
 rsh_p sh_p_src sh_p 1k
 
 * DEVICE UNDER TEST
-xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio 0 joitap_core
+* Each well at VDDIO, as its P1 holds it while VDDIO is valid.
+xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vddio vddio 0 joitap_core
 
 * SOURCES AND PAD LOAD
 vsrc_a src_a 0 1

@@ -26,7 +26,8 @@ rc1 c1_flop c1_core 1k
 * CONTROL PATH
 xls0 c0_core vlow c0 vcore vddio 0 joitap_ls
 xls1 c1_core vlow c1 vcore vddio 0 joitap_ls
-xbbm c0 c1 vcore vlow com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio 0 joitap_bbm
+* VDDIO is valid throughout, so vok and the three wells sit at VDDIO.
+xbbm c0 c1 vcore vlow vddio com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vddio vddio vddio 0 joitap_bbm
 
 * SWITCH GATE LOADS
 * Estimated gate and wire capacitance of the signal path's switches. Each

@@ -51,17 +51,21 @@ vstate0 state0_d 0 pwl(0 {vdd} 168u {vdd} 168.001u 0 196u 0 196.001u {vdd})
 set num_threads=1
 save v(vddio) v(vcore) v(pad) v(in_a) v(in_b) v(xdut.xana.vlow) v(xdut.xana.c0) v(xdut.xana.c1) v(xdut.xana.com)
 + v(xdut.xana.gn_a) v(xdut.xana.gp_a) v(xdut.xana.gp2_a) v(xdut.xana.gn_b) v(xdut.xana.gp_b) v(xdut.xana.gp2_b)
++ v(xdut.xana.nw_a) v(xdut.xana.nw_b) v(xdut.xana.nw_c) i(vvcore)
 run
 
 * TIME WITH A THROW MADE
 * A throw is legitimately closed only while unlocked with VCORE up: from the
 * unlock at 146 us until the reset at 151 us, from the reset release at
 * 169 us until the reset at 181 us, and from the reset release at 199 us.
+* A pfet's off rail is its own well, which is VDDIO while vok is high and
+* never below the pfet's channel terminals.
 let vio = v(vddio)
 let com = v(xdut.xana.com)
-let top = (vio + com + abs(vio - com)) / 2
-let made_a = (v(xdut.xana.gn_a) gt 0.4) or (v(xdut.xana.gp_a) lt vio - 0.4) or (v(xdut.xana.gp2_a) lt top - 0.4)
-let made_b = (v(xdut.xana.gn_b) gt 0.4) or (v(xdut.xana.gp_b) lt vio - 0.4) or (v(xdut.xana.gp2_b) lt top - 0.4)
+let well_c = v(xdut.xana.nw_c)
+let top = (well_c + com + abs(well_c - com)) / 2
+let made_a = (v(xdut.xana.gn_a) gt 0.4) or (v(xdut.xana.gp_a) lt v(xdut.xana.nw_a) - 0.4) or (v(xdut.xana.gp2_a) lt top - 0.4)
+let made_b = (v(xdut.xana.gn_b) gt 0.4) or (v(xdut.xana.gp_b) lt v(xdut.xana.nw_b) - 0.4) or (v(xdut.xana.gp2_b) lt top - 0.4)
 let legit_a = ((time ge 146u) and (time lt 151.2u)) or (time ge 199u)
 let legit_b = (time ge 169u) and (time lt 181.2u)
 let stray = ((made_a and not legit_a) or (made_b and not legit_b)) and (vio gt 1.0)
@@ -100,6 +104,14 @@ if pad_a2 < -1e29 or in_a2 < -1e29 or abs(pad_a2 - in_a2) > 0.01
   let fails = fails + 1
 end
 
+* VCORE CURRENT WITH VDDIO ABSENT
+* VCORE first from 95 us, VDDIO still at 0 V until 120 us.
+let vcore_ua = abs(i(vvcore)) * 1e6
+let vcore_peak = -1e30
+let vcore_settled = -1e30
+meas tran vcore_peak max vcore_ua from=95u to=120u
+meas tran vcore_settled avg vcore_ua from=117u to=119.9u
+
 * DETECTOR RELEASE AND SHIFTER OUTPUTS
 let release_v = -1e30
 let shifter0_v = -1e30
@@ -119,6 +131,12 @@ if released_s > -1e29
   echo "flag_release_ns = $&flag_release_ns"
 end
 echo "fails = $&fails"
+if vcore_peak > -1e29
+  echo "vcore_first_peak_ua = $&vcore_peak"
+end
+if vcore_settled > -1e29
+  echo "vcore_first_ua = $&vcore_settled"
+end
 if release_v > -1e29
   let release_mv = release_v * 1e3
   echo "release_mv = $&release_mv"

@@ -30,7 +30,7 @@ vvcore vcore 0 pwl(0 0 5u 0 25u {vdd} 35u {vdd} 38u 0 43u 0 48u {vdd}
 .include $ROOT/cells/bbm.spice
 * A 0 V source between the rails makes the detector's own supply current visible.
 vmeas vddio vddio_det 0
-xdet vcore vlow vddio_det 0 joitap_vdet
+xdet vcore vlow bias vddio_det 0 joitap_vdet
 
 * LOAD ON VLOW
 * Both shifters' clear gates, the decoder's two gates on vlow (the vok inverter

@@ -73,27 +73,27 @@ xkeep s y vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.121
 xsense s y vddio vss joitap_bbm_sense_high
 .ends joitap_bbm_sense_over
 
-* Weak hold of gp2 in continuity: 60 um of pfet, gate at VCORE, a few
-* hundred nA at most. The COM switch and coupling lift gp2 against it once
-* COM passes VDDIO, so it must stay this weak.
-.subckt joitap_bbm_hold d g s vddio
-xp1 m1 g s vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see above
-xp2 m2 g m1 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
-xp3 d g m2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+* Weak hold of gp2 in continuity: 60 um of pfet, gate two thresholds above
+* VSS, a few hundred nA at most. The COM switch and coupling lift gp2 against
+* it once COM passes VDDIO, so it must stay this weak.
+.subckt joitap_bbm_hold d g s well
+xp1 m1 g s well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ see above
+xp2 m2 g m1 well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
+xp3 d g m2 well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xp1
 .ends joitap_bbm_hold
 
 * Fall assist of gp2 in continuity. A falling COM pulls gp2 down through its
 * coupling, and the weak hold can't keep up, so kick pulls a pfet on from
-* VDDIO for as long as COM falls. kick is coupled to COM and held between
-* VDDIO less two thresholds and gp2 plus one, so the pfet is off while COM
-* stands still or rises.
-.subckt joitap_bbm_assist gp2 com en vddio
+* the well for as long as COM falls. kick is coupled to COM and held between
+* the well less two thresholds and gp2 plus one, so the pfet is off while
+* COM stands still or rises.
+.subckt joitap_bbm_assist gp2 com en well
 xck com kick sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, twice the kick node's own load
-xen top en vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only in continuity, gate at VCORE there
-xpu gp2 kick top vddio sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA against under 1 uA of coupled current
-xhi kick gp2 gp2 vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamps kick at gp2 plus a threshold
-xlo1 step step top vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xlo2, holds kick above VDDIO less two thresholds; fed through xen, so it draws nothing outside continuity
-xlo2 kick kick step vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xlo1: the pull-up's gate stays within 2.5 V of its channel
+xen top en well well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on only in continuity, gate two thresholds above VSS there
+xpu gp2 kick top well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tens of uA against under 1 uA of coupled current
+xhi kick gp2 gp2 well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamps kick at gp2 plus a threshold
+xlo1 step step top well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with xlo2, holds kick above the well less two thresholds; fed through xen, so it draws nothing outside continuity
+xlo2 kick kick step well sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xlo1: the pull-up's gate stays within 2.5 V of its channel
 .ends joitap_bbm_assist
 
 * Make delay: y follows a rising edge of a after the delay and a falling edge
@@ -111,20 +111,25 @@ xfn2 y n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xc2 y vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xc1
 .ends joitap_bbm_delay
 
-.subckt joitap_bbm c0 c1 vcore vlow com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vss
+.subckt joitap_bbm c0 c1 vcore vlow vok com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vddio vss
 
 * VCORE DETECTOR
-xdet vcore vlow vddio vss joitap_vdet
-xok vlow vok vddio vss joitap_bbm_inv wn=0.42 wp=1 $ decoder load only
+xdet vcore vlow bias vddio vss joitap_vdet
+
+* ENABLE
+* Every make needs VCORE and VDDIO valid. With vok low the shunts are held
+* off as well, so the drivers agree with the keeper while VDDIO falls.
+xvokn vok vokb vddio vss joitap_bbm_inv wn=0.42 wp=1 $ one gate load
+xen vlow vokb en vddio vss joitap_bbm_nor2
 
 * DECODER
 xc0n c0 c0b vddio vss joitap_bbm_inv wn=0.42 wp=1 $ decoder load only
 xc1n c1 c1b vddio vss joitap_bbm_inv wn=0.42 wp=1 $ decoder load only
-xwa c0 c1b vok want_an vddio vss joitap_bbm_nand3
-xwb c0b c1 vok want_bn vddio vss joitap_bbm_nand3
+xwa c0 c1b en want_an vddio vss joitap_bbm_nand3
+xwb c0b c1 en want_bn vddio vss joitap_bbm_nand3
 xnone c0 c1 none vddio vss joitap_bbm_nor2
 xwp none vlow want_pn vddio vss joitap_bbm_nor2
-xwc c0 c1 vok cont_n vddio vss joitap_bbm_nand3
+xwc c0 c1 en cont_n vddio vss joitap_bbm_nand3
 xcont cont_n cont vddio vss joitap_bbm_inv wn=0.42 wp=1 $ hold gate switches and the delay
 * The gp2 pull-ups let go only a make delay into continuity, so a throw that
 * was closed when the code jumped to 11 still opens at once.
@@ -153,8 +158,8 @@ xblb shb_off shp_off block_b vddio vss joitap_bbm_nand2
 * REQUESTS
 xra want_an block_a b_on req_a vddio vss joitap_bbm_nor3
 xrb want_bn block_b a_on req_b vddio vss joitap_bbm_nor3
-xrsa c0 vok a_on req_sa vddio vss joitap_bbm_aoi21
-xrsb c1 vok b_on req_sb vddio vss joitap_bbm_aoi21
+xrsa c0 en a_on req_sa vddio vss joitap_bbm_aoi21
+xrsb c1 en b_on req_sb vddio vss joitap_bbm_aoi21
 xrsp want_pn a_on b_on req_sp vddio vss joitap_bbm_nor3
 
 * MAKE DELAYS
@@ -165,57 +170,76 @@ xdsb req_sb del_sb vddio vss joitap_bbm_delay
 xdsp req_sp del_sp vddio vss joitap_bbm_delay
 xma req_a del_a make_an vddio vss joitap_bbm_nand2
 xmb req_b del_b make_bn vddio vss joitap_bbm_nand2
-xmsa req_sa del_sa make_san vddio vss joitap_bbm_nand2
-xmsb req_sb del_sb make_sbn vddio vss joitap_bbm_nand2
-xmsp req_sp del_sp make_spn vddio vss joitap_bbm_nand2
+xmsa req_sa del_sa vok make_san vddio vss joitap_bbm_nand3
+xmsb req_sb del_sb vok make_sbn vddio vss joitap_bbm_nand3
+xmsp req_sp del_sp vok make_spn vddio vss joitap_bbm_nand3
 
 * GATE DRIVERS
+* The pfet gate lines' drivers take their high level from the wells, so with
+* VDDIO absent their pfets hold each line at its well and no line feeds VDDIO.
 * On a fast VDDIO ramp the make lines lag VDDIO and would turn on the nfet
 * gate drivers' pfets, so they are coupled to VDDIO too.
 xcma make_an vddio sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 30 fF: twice the node's gate load
 xcmb make_bn vddio sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ as xcma
 xgna make_an gn_a vddio vss joitap_bbm_inv wn=1 wp=2 $ 0.3 pF in about 3 ns at 3.3 V, 1 mA at 5.5 V cold
 xpra make_an gpa_pre vddio vss joitap_bbm_inv wn=0.84 wp=2 $ fan-out 2: a sharp driver input keeps its crowbar current short
-xgpa gpa_pre gp_a vddio vss joitap_bbm_inv wn=1.5 wp=3 $ 0.7 pF in about 4 ns at 3.3 V, 1.4 mA at 5.5 V cold
+xgpa gpa_pre gp_a nw_a vss joitap_bbm_inv wn=1.5 wp=3 $ 0.7 pF in about 4 ns at 3.3 V, 1.4 mA at 5.5 V cold
 xgnb make_bn gn_b vddio vss joitap_bbm_inv wn=1 wp=2 $ as xgna
 xprb make_bn gpb_pre vddio vss joitap_bbm_inv wn=0.84 wp=2 $ as xpra
-xgpb gpb_pre gp_b vddio vss joitap_bbm_inv wn=1.5 wp=3 $ as xgpa
-* Below the pfet threshold, 1.1 V at ss and cold, no driver can lift a pfet
-* gate line, so each one is coupled to VDDIO to stay within 0.4 V of a rising
-* VDDIO while VCORE is absent.
-xcpa gp_a vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: with the throw's own coupling, 0.2 V behind at 1 V
-xcpb gp_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
+xgpb gpb_pre gp_b nw_b vss joitap_bbm_inv wn=1.5 wp=3 $ as xgpa
+* Below the pfet threshold, 1.1 V at ss and cold, no driver or hold can lift
+* a pfet gate line, so each one is coupled to its well to follow it.
+xcpa gp_a nw_a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: with the throw's own coupling, 0.2 V behind at 1 V
+xcpb gp_b nw_b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
 * TG2 PFET GATE LINES
 * gp2 follows gp in every state but continuity. There its pull-up and
-* pull-down are both off, the weak hold keeps it at VDDIO, and a pfet from
-* COM with its gate on VDDIO takes it up with COM once COM rises above
-* VDDIO. That pfet sees COM's own bias, so it conducts whenever TG2's pfet
-* would, and it lifts gp2 out of TG2's reach. Every device on gp2 or COM has
-* its gate within 5.5 V of its channel at COM = VDDIO + 0.93 V or -0.75 V.
+* pull-down are both off, the weak hold keeps it at nw_c, and a pfet from
+* COM with its gate on nw_c takes it up with COM once COM rises above nw_c.
+* That pfet sees COM's own bias, so it conducts whenever TG2's pfet would,
+* and it lifts gp2 out of TG2's reach. Every device on gp2 or COM has its
+* gate within 5.5 V of its channel at COM = VDDIO + 0.93 V or -0.75 V.
 * A forced +100 uA takes COM above VDDIO in about 50 ns, faster than the
 * switch alone can follow, so gp2 is also coupled to COM. Its capacitor to
-* VDDIO keeps that coupling to about a third, so gp2 still rises with VDDIO at
-* power-up, and the fall assist keeps gp2 at VDDIO while a forced -100 uA
-* takes COM back down.
-xhga hold_g cont vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VDDIO: hold off
-xhgb hold_g cont_n vcore vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VCORE in continuity; a pfet passes VCORE whole
-xpua make_an cont_late_n pu2_a vddio vss joitap_bbm_nand2
-xp2ua gp2_a pu2_a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xgpa's pfet
-xp2da gp2_a gpa_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xgpa's nfet
-xp2ha gp2_a hold_g vddio vddio joitap_bbm_hold
-xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 85 fF: with xcp2a, a third of a fast COM edge reaches gp2; the drivers hold it against a throw change
-xp2fa gp2_a com hold_g vddio joitap_bbm_assist
-xcp2a gp2_a vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: gp2 stays within 0.4 V of a rising VDDIO while no driver conducts
-xp2sa gp2_a vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds gp2 within 0.21 V of COM at +100 uA settled (cont bench); l=1 keeps its leakage at 125 C off the pad
-xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
-xp2ub gp2_b pu2_b vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
-xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
-xp2hb gp2_b hold_g vddio vddio joitap_bbm_hold
-xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcb2a
-xp2fb gp2_b com hold_g vddio joitap_bbm_assist
-xcp2b gp2_b vddio sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcp2a
-xp2sb gp2_b vddio com vddio sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
+* nw_c keeps that coupling to about a third, and the fall assist keeps gp2
+* at nw_c while a forced -100 uA takes COM back down. Every device of the
+* gp2 drive sits in nw_c and takes its high level from it, which is VDDIO
+* while vok is high and COM's own level while VDDIO is absent.
 
+* HOLD GATE
+* In continuity the hold gate sits two pfet diode drops below VDDIO, or near
+* VSS where VDDIO is too low for them, so the hold chain's gates stay within
+* 5.5 V of gp2 at COM = 6.43 V. It is made in VDDIO, not taken from VCORE,
+* because a VCORE source in a VDDIO n-well feeds VDDIO whenever VCORE is up
+* first. Four copies of the detector's reference sink set its current, 0.15
+* to 0.65 uA in continuity only, and pull it down in about 1 us.
+xhga hold_g cont vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hold gate at VDDIO: hold off
+xhs1 hold_m hold_m vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first diode drop
+xhs2 hold_g hold_g hold_m vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second diode drop, with body effect
+xhgb hold_g cont hold_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch only; the copies below set the current
+xhk1 hold_s bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the detector's xref1
+xhk2 hold_s bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xhk1
+xhk3 hold_s bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xhk1
+xhk4 hold_s bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xhk1
+
+* GP2 DRIVE
+xpua make_an cont_late_n pu2_a vddio vss joitap_bbm_nand2
+xp2ua gp2_a pu2_a nw_c nw_c sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xgpa's pfet
+xp2da gp2_a gpa_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xgpa's nfet
+xp2ha gp2_a hold_g nw_c nw_c joitap_bbm_hold
+xcb2a com gp2_a sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 85 fF: with xcp2a, a third of a fast COM edge reaches gp2; the drivers hold it against a throw change
+xp2fa gp2_a com hold_g nw_c joitap_bbm_assist
+xcp2a gp2_a nw_c sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: gp2 stays within 0.4 V of a rising nw_c while no driver conducts
+xp2sa gp2_a nw_c com nw_c sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds gp2 within 0.21 V of COM at +100 uA settled (cont bench); l=1 keeps its leakage at 125 C off the pad
+xpub make_bn cont_late_n pu2_b vddio vss joitap_bbm_nand2
+xp2ub gp2_b pu2_b nw_c nw_c sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xp2ua
+xp2db gp2_b gpb_pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xp2da
+xp2hb gp2_b hold_g nw_c nw_c joitap_bbm_hold
+xcb2b com gp2_b sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ as xcb2a
+xp2fb gp2_b com hold_g nw_c joitap_bbm_assist
+xcp2b gp2_b nw_c sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcp2a
+xp2sb gp2_b nw_c com nw_c sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
+
+* SHUNT DRIVERS
 xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=1 $ 0.05 pF in about 2 ns at 3.3 V
 xshb make_sbn sh_b vddio vss joitap_bbm_inv wn=0.5 wp=1 $ as xsha
 xshp make_spn sh_p vddio vss joitap_bbm_inv wn=0.84 wp=2 $ 0.1 pF in about 2 ns at 3.3 V

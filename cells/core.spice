@@ -1,10 +1,10 @@
 .include throw.spice
 
-.subckt joitap_core in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vss
+.subckt joitap_core in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss
 
 * THROWS
-xthrow_a in_a com mid_a gn_a gp_a gp2_a sh_a vddio vss joitap_throw
-xthrow_b in_b com mid_b gn_b gp_b gp2_b sh_b vddio vss joitap_throw
+xthrow_a in_a com mid_a gn_a gp_a gp2_a sh_a nw_a nw_c vss joitap_throw
+xthrow_b in_b com mid_b gn_b gp_b gp2_b sh_b nw_b nw_c vss joitap_throw
 
 * SERIES RESISTOR
 xrs0 com pad vss sky130_fd_pr__res_high_po w=5.73 l=5.8 $ 400 ohm a leg with its head, 444 at res high and cold

@@ -66,19 +66,20 @@ set R  [$gen sky130::sky130_fd_pr__res_high_po_5p73 l 5.8 nx 2 guard 1 hv_guard 
 
 # PLAN
 # Throw A, x towards the axis: nfets at the origin in the deep n-well, xp1 and
-# xp2 below in one n-well, xsh under the mid strap. Straps: in, mid, com.
+# xp2 below in n-wells of their own, xsh under the mid strap. Straps: in, mid,
+# com. xp1's n-well and xp2's sit on different nets and must stay 2 um apart
+# (nwell.8).
 set yp -15.0
-set xp 5.41
+set xp 6.9
 set ys -23.8
 set xsh 0.395
 set xin -2.97
 set xmid 0
 set xcom 2.97
-set xvdd -12.0
-set xend -13.8
+set xnw -13.5
+set xend -15.3
 set hw 0.8
 set ytop_com 8.6
-set ytop_vdd 10.6
 set ybus -28.3
 # axis of the core: R_series and the pad shunt
 set ax 17.4
@@ -91,7 +92,7 @@ put $P -$xp $yp
 put $P $xp $yp
 put $SH $xsh $ys
 
-# deep n-well, its n-well ring and n-tap ring at vddio
+# deep n-well, its n-well ring and n-tap ring on nw
 box values -8.41um -6.265um 8.41um 6.265um
 sky130::mvdeep_nwell_draw
 
@@ -108,12 +109,13 @@ r m2 0.81 0.25 5.13 3.25
 # gn: the nfets' top gate bar, out to the edge
 gate -5.445 5.445 3.775 $xend
 
-# pfet sources (mid) and drains
+# pfet sources (mid) and drains, out to the in and com straps
 foreach x [list -$xp $xp] {
     strips $x 12 0.79 0 [expr {$yp - 2.2}] [expr {$yp - 0.3}]
     strips $x 12 0.79 1 [expr {$yp + 0.3}] [expr {$yp + 2.2}]
-    r m2 [expr {$x - 4.13}] [expr {$yp + 0.25}] [expr {$x + 4.13}] [expr {$yp + 2.25}]
 }
+r m2 [expr {-$xp - 4.13}] [expr {$yp + 0.25}] [expr {$xin + $hw}] [expr {$yp + 2.25}]
+r m2 [expr {$xcom - $hw}] [expr {$yp + 0.25}] [expr {$xp + 4.13}] [expr {$yp + 2.25}]
 r m2 [expr {-$xp - 4.92}] [expr {$yp - 2.25}] [expr {$xp + 4.92}] [expr {$yp - 0.25}]
 # gp: xp1's top bar; gp2: xp2's bottom bar, under xp1 on m2
 gate [expr {-$xp - 4.595}] [expr {-$xp + 4.595}] [expr {$yp + 2.82}] $xend
@@ -130,15 +132,22 @@ v1 [expr {$xr - 0.13}] [expr {$ys - 3.595}] [expr {$xr + 0.27}] [expr {$ys - 3.3
 r m2 [expr {$xr - 0.13}] $ybus [expr {$xr + 0.27}] [expr {$ys + 2.35}]
 gate [expr {$xsh - 0.25}] [expr {$xsh + 0.25}] [expr {$ys + 2.775}] $xend
 
-# vddio: deep n-well ring and pfet ring to the vddio strap
+# nw: deep n-well ring and xp1's ring to the nw strap
 set xdr -8.44
 mc $xdr 0.8 1.8
 v1s $xdr 0.8 1.8
-r m2 [expr {$xvdd - 0.5}] 0.75 [expr {$xdr + 0.13}] 1.85
-set xpr [expr {-2 * $xp}]
+r m2 [expr {$xnw - 0.5}] 0.75 [expr {$xdr + 0.13}] 1.85
+set xpr [expr {-$xp - 5.41}]
 mc $xpr [expr {$yp - 1.0}] [expr {$yp + 1.0}]
 v1s $xpr [expr {$yp - 1.0}] [expr {$yp + 1.0}]
-r m2 [expr {$xvdd - 0.5}] [expr {$yp - 1.05}] [expr {$xpr + 0.13}] [expr {$yp + 1.05}]
+r m2 [expr {$xnw - 0.5}] [expr {$yp - 1.05}] [expr {$xpr + 0.13}] [expr {$yp + 1.05}]
+
+# nw_c: xp2's ring up to m3, for the strap across the axis
+set xcr [expr {$xp + 5.41}]
+mc $xcr [expr {$yp - 1.0}] [expr {$yp + 1.0}]
+v1s $xcr [expr {$yp - 1.0}] [expr {$yp + 1.0}]
+r m2 [expr {$xcr - 0.13}] [expr {$yp - 1.05}] [expr {$xcr + 1.0}] [expr {$yp + 1.05}]
+v2 [expr {$xcr + 0.3}] [expr {$yp - 0.95}] [expr {$xcr + 0.9}] [expr {$yp + 0.95}]
 
 # STRAPS
 # in: xn1 and xp1 drains; the signal path's straps are 2 * $hw wide
@@ -154,10 +163,10 @@ v2 [expr {$xmid - 0.3}] [expr {$ys - 2.25}] [expr {$xmid + 0.3}] [expr {$ys + 2.
 r m3 [expr {$xcom - $hw}] [expr {$yp + 0.25}] [expr {$xcom + $hw}] $ytop_com
 v2 [expr {$xcom - $hw + 0.1}] 0.35 [expr {$xcom + $hw - 0.1}] 3.15
 v2 [expr {$xcom - $hw + 0.1}] [expr {$yp + 0.35}] [expr {$xcom + $hw - 0.1}] [expr {$yp + 2.15}]
-# vddio: up to the vddio bus
-r m3 [expr {$xvdd - 0.4}] [expr {$yp - 1.05}] [expr {$xvdd + 0.4}] $ytop_vdd
-v2 [expr {$xvdd - 0.3}] 0.85 [expr {$xvdd + 0.3}] 1.75
-v2 [expr {$xvdd - 0.3}] [expr {$yp - 0.95}] [expr {$xvdd + 0.3}] [expr {$yp + 0.95}]
+# nw: from the deep n-well ring down to xp1's ring
+r m3 [expr {$xnw - 0.4}] [expr {$yp - 1.05}] [expr {$xnw + 0.4}] 1.85
+v2 [expr {$xnw - 0.3}] 0.85 [expr {$xnw + 0.3}] 1.75
+v2 [expr {$xnw - 0.3}] [expr {$yp - 0.95}] [expr {$xnw + 0.3}] [expr {$yp + 0.95}]
 
 # CORE
 # Throw B is throw A mirrored about the axis, so both have the same fingers,
@@ -188,12 +197,12 @@ foreach x [list [expr {$ax - 1.2}] [expr {$ax + 1.2}]] {
     r li [expr {$x - 0.2}] [expr {$yps + 2.9}] [expr {$x + 0.2}] -5.55
 }
 
-# COM STRAP, PAD STRAP AND BUSES
+# COM STRAP, PAD STRAP, NW_C STRAP AND BUSES
 r m3 [expr {$xcom - $hw}] [expr {$ytop_com - 2 * $hw}] [expr {2 * $ax - $xcom + $hw}] $ytop_com
 r m3 [expr {$ax - $hw}] 3.0 [expr {$ax + $hw}] $ytop_com
 r m3 [expr {$ax - $hw}] [expr {$yps + 0.25}] [expr {$ax + $hw}] -3.0
 v2 [expr {$ax - $hw + 0.1}] [expr {$yps + 0.35}] [expr {$ax + $hw - 0.1}] [expr {$yps + 1.75}]
-r m3 [expr {$xvdd - 0.4}] [expr {$ytop_vdd - 0.8}] [expr {2 * $ax - $xvdd + 0.4}] $ytop_vdd
+r m3 [expr {$xcr + 0.25}] [expr {$yp - 1.0}] [expr {2 * $ax - $xcr - 0.25}] [expr {$yp + 1.0}]
 r m2 [expr {$xend}] [expr {$ybus - 0.8}] [expr {2 * $ax - $xend}] $ybus
 
 # PORTS
@@ -211,11 +220,12 @@ foreach t {a b} {
     tpin $t gp  m2 $xend [expr {$yp + 2.64}] [expr {$xend + 0.6}] [expr {$yp + 3.0}]
     tpin $t gp2 m2 $xend [expr {$yp - 3.0}] [expr {$xend + 0.6}] [expr {$yp - 2.64}]
     tpin $t sh  m2 $xend [expr {$ys + 2.595}] [expr {$xend + 0.6}] [expr {$ys + 2.955}]
+    tpin $t nw  m3 [expr {$xnw - 0.4}] -6.0 [expr {$xnw + 0.4}] -5.0
 }
 pin com   m3 [expr {$ax - $hw}] 5.6 [expr {$ax + $hw}] 6.4
 pin pad   m3 [expr {$ax - $hw}] -6.0 [expr {$ax + $hw}] -5.2
 pin sh_p  m2 [expr {$ax + 3.9}] [expr {$yps + 2.095}] [expr {$ax + 4.5}] [expr {$yps + 2.455}]
-pin vddio m3 [expr {$ax - 1.0}] [expr {$ytop_vdd - 0.8}] [expr {$ax + 1.0}] $ytop_vdd
+pin nw_c  m3 [expr {$ax - 1.0}] [expr {$yp - 1.0}] [expr {$ax + 1.0}] [expr {$yp + 1.0}]
 pin vss   m2 [expr {$ax - 1.0}] [expr {$ybus - 0.8}] [expr {$ax + 1.0}] $ybus
 
 # OUTPUT

@@ -1,0 +1,44 @@
+* Junction areas and perimeters follow the kit's generators: per finger of
+* width f = w/nf, each diffusion strip is f*0.29 um^2 and 2*(f+0.29) um round.
+
+* Hold of one pfet gate line at its well while vok is low. Long, so that in
+* continuity, with gp2 lifted above nw_c and vok at VDDIO, it takes little
+* from the gp2 drive.
+.subckt joitap_keep_up line nw vok
+xp line vok nw nw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a leakage hold: the drivers agree with it while vok is low
+.ends joitap_keep_up
+
+* Hold of one nfet gate line at VSS while hold is high.
+.subckt joitap_keep_down line hold vss
+xn line hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a leakage hold, as joitap_keep_up
+.ends joitap_keep_down
+
+.subckt joitap_keep vok gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss
+
+* SUPPLY FROM THE HIGHEST WELL
+* Each diode-connected nfet conducts only from its well to top, so no well
+* feeds another; top sits a threshold below the highest well.
+xda nw_a nw_a top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges top and the hold gates only
+xdb nw_b nw_b top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xda
+xdc nw_c nw_c top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xda
+
+* HOLD SIGNAL
+* hold is top while vok is low and VSS while it is high; with vok at VDDIO
+* and top below it the pfet is off, so nothing flows in either state.
+xhn hold vok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five gate loads
+xhp hold vok top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhn
+
+* PFET GATE LINES AT THEIR WELLS
+xkpa gp_a nw_a vok joitap_keep_up
+xkpb gp_b nw_b vok joitap_keep_up
+xkp2a gp2_a nw_c vok joitap_keep_up
+xkp2b gp2_b nw_c vok joitap_keep_up
+
+* NFET GATE LINES AT VSS
+xkna gn_a hold vss joitap_keep_down
+xknb gn_b hold vss joitap_keep_down
+xksa sh_a hold vss joitap_keep_down
+xksb sh_b hold vss joitap_keep_down
+xksp sh_p hold vss joitap_keep_down
+
+.ends joitap_keep
