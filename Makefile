@@ -16,6 +16,7 @@ all: build
 -include mk/model.mk
 -include mk/flow.mk
 -include mk/datasheet.mk
+-include mk/pdown.mk
 
 # BUILD
 build: ctrl layout
@@ -26,7 +27,7 @@ sim: build
 	signoff sim signoff/joitap.toml mux --corner tt
 
 # TESTS
-test-own: ctrl-smoke flow-test
+test-own: ctrl-smoke flow-test gate-list-test
 	tclsh tests/transition_figures.test.tcl
 	tclsh tests/model_fit.test.tcl
 	tclsh tests/ctrl_proof_count.test.tcl

@@ -248,3 +248,129 @@ cross-coupled pair was rejected on V1 to V3 before it was built.
      - minor
      - Removed by V2.
      - dcerr bench
+
+Review of version 1 as built
+----------------------------
+
+A reading of the built circuits, benches and documents, with short
+single-corner ngspice checks on copies of the cells, found five cases. Two
+of them (X1, X2) are faults that no bench of version 1 read, because every
+bench drove both supplies from ideal sources and printed no supply or pin
+current while a supply was missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - VCORE up with VDDIO at 0 V: the gp2 hold gate's pfet had its source on
+       VCORE and its n-well on VDDIO, a forward-biased junction that drew
+       2.2 mA at tt from VCORE into VDDIO and lifted an open VDDIO to 0.7 to
+       1.4 V.
+     - serious
+     - The hold gate is made in VDDIO: two pfet diode drops below VDDIO in
+       continuity, set by copies of the VCORE-absent detector's reference
+       current. No VCORE node reaches a source or drain in VDDIO.
+     - startup figures vcore_first_peak_ua and vcore_first_ua, row
+       startup_vcore_current; pdown figure pdown_vcore_ua
+   * - X2
+     - VDDIO at 0 V, IN_B at 3.0 V through 1 kohm: 1.9 mA from IN_B, most of
+       it through TG1's pfet drain junction into an n-well at VDDIO, and an
+       open VDDIO lifted to 2.0 V. No gate drive can remove a junction path.
+     - serious
+     - A well of its own for each pin, a VDDIO-valid detector and a keeper
+       (see the review of the plan for version 2 below).
+     - pdown bench and its six rows
+   * - X3
+     - A make after park charges the discharged 10 pF pad from the input: at
+       ss_cold_5v5 IN_B at 5.3 V dips by 3.86 V and recovers in 125 ns.
+     - minor
+     - To be measured and published with the change benches' figures.
+     - not covered yet (listed in signoff/pending)
+   * - X4
+     - On a 3 us VCORE fall at sf_cold_5v5 the VCORE-absent flag returns
+       0.32 us late, and 10 of 30 mismatch samples release park below 1.0 V
+       for up to 480 ns.
+     - serious
+     - A faster falling path in the detector, within the static budget.
+     - not covered yet (listed in signoff/pending)
+   * - X5
+     - The gate-to-channel figure of 5.65 V comes from the 85 fF COM-to-gp2
+       capacitor, which only continuity needs, and from kicks of 20 to 50 mV
+       on the sh and pre-driver lines.
+     - minor
+     - Switch the capacitor in only in continuity and bound the kicks, with
+       the four throws.
+     - stress bench, row gate_channel_stress (listed in signoff/pending)
+
+The lateral pnp at TG2's p+ in continuity was refuted: the forward current
+into the n-wells at COM is 0.5 to 2.1 uA in all at +100 uA, so even an
+alpha of 1 would put at most about 2 uA into an input, against 10 uA.
+
+Review of the plan for version 2
+--------------------------------
+
+The plan for power-down tolerance was read for mode changes and limits
+first, by arithmetic and single-device operating points, before any of it
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - One shared well bus lifted through pfets whose gates sit on VDDIO:
+       with VDDIO at 0 V, IN_A at 3.0 V and PAD at 0 V, the pad's pfet
+       conducts from the bus into the pad, 0.49 mA from IN_A at tt.
+     - serious
+     - Each pin has a well of its own (nw_a, nw_b, and nw_c for COM and the
+       pad), followed through that pin's P2 only. No device joins two pins
+       or two wells. The keeper's supply comes from the highest well through
+       diode-connected nfets, which conduct one way.
+     - pdown bench, one pin high while another is low
+   * - W2
+     - The gp2 drive's COM switch, its gate on VDDIO, is on in power-down and
+       ties gp2 to a low COM while the keeper holds gp2 high: 39 uA from
+       IN_B. The hold chain and the fall assist are further paths.
+     - serious
+     - Every device of the gp2 drive sits in nw_c and takes its high level
+       from it, and the COM switch's gate is on nw_c, which is VDDIO while
+       vok is high and COM's own level while it is low. The gp drivers take
+       their high level from their own wells, so no pfet whose source is
+       VDDIO reaches a gate line.
+     - pdown bench
+   * - W3
+     - With the up-diode on a well held by P1, +100 uA lifts the well above
+       VDDIO by I x R(P1), and every gate held at VSS that faces it exceeds
+       5.5 V at VDDIO 5.5 V.
+     - serious
+     - P1 of nw_c is 48 um wide, and its gate stops a pfet threshold above
+       VSS, so its gate stays within 5.5 V of the lifted well.
+     - cont figure well_lift_mv and row continuity_well_lift; cont figure
+       cont_stress_v; mux row continuity_drive_stress
+   * - W4
+     - A gate rail 0.1 V below VDDIO must supply about 8.4 pC in about 4 ns
+       at each change, which needs 84 pF of reservoir.
+     - serious
+     - The gate rail was dropped. The gate-to-channel row is mended where
+       its figure comes from, with the four throws.
+     - stress bench (row gate_channel_stress, listed in signoff/pending)
+   * - W5
+     - VDDIO falling from 3.0 V with throw A closed at 2.8 V: vok falls near
+       2.5 V while the drivers still hold throw A closed, and the keeper
+       loses against them, a path of 0.1 to 0.2 mA a line.
+     - serious
+     - vok gates the decode as vlow does: with vok low every make request is
+       off and every shunt driver's last gate is held off, so the drivers
+       agree with the keeper.
+     - pdown bench, VDDIO falling from a closed throw

@@ -19,7 +19,7 @@ built from 5 V devices that hold from VDDIO 3.0 to 5.5 V, VCORE 1.62 to
          shunt a: ma to VSS |                    | 2 x joitap_throw, pad shunt,     |
  IN_B --[TG1b]--mb--[TG2b]--+-- COM --[R_series]-- PAD --+-- pad shunt to VSS       |
          shunt b: mb to VSS                      +-------|--------------------------+
-                                                    joitap_esd: diode to VDDIO, diode from VSS
+                                                    joitap_esd: diode to nw_c, diode and clamp from VSS
 ```
 
 Each throw is a reflective series-shunt T. The NMOS of both transmission gates
@@ -113,8 +113,8 @@ doc/crossings.md was rerun with the present cells after that run.
 ## Layout
 
 joitap_core (both throws, R_series and the pad shunt) is drawn by
-layout/core.tcl from the kit's device generators: 62.4 um x 39.7 um,
-2477 um^2. The two throws are mirror images about the COM strap, and each
+layout/core.tcl from the kit's device generators: 65.4 um x 37.7 um,
+2466 um^2. The two throws are mirror images about the COM strap, and each
 isolated p-well sits in its own deep n-well ring. signoff/core.toml signs it
 off on its own (DRC, LVS, extraction and its on-path resistance at tt,
 ss_cold_3v0 and ff_hot_5v5), and doc/core.png, made by `make core-png`, shows
@@ -122,10 +122,6 @@ it.
 
 ## Known limits
 
-- In continuity with +100 uA forced, COM sits 0.5 to 0.93 V above VDDIO, so
-  the p+ of TG2's PMOS at COM is forward biased into its n-well. Its channel
-  stays off, but the lateral PNP from that p+ to the p+ at mid is in no
-  model of the kit and is not simulated.
 - The VCORE-absent detector releases park at 1.25 V (tt) to 1.47 V
   (ff_hot_5v5) of VCORE on a slow ramp, and at 1.18 to 1.47 V over the
   crossings of the ranges. Its flag returns only 4 mV above 1.0 V on a 3 us
@@ -137,10 +133,18 @@ it.
 - At VDDIO 5.5 V every switch that is on sits at the 5.5 V gate rating, and
   gate lines coupled above VDDIO on a throw change exceed it by up to 0.15 V
   for a few nanoseconds (row gate_channel_stress, listed in signoff/pending,
-  with three attempts in doc/attempts/). A gate supply clamped below VDDIO
-  at the top of the range is the mend.
-- With VDDIO absent and an input live, the PMOS gates sit at 0 V and every
-  transmission gate conducts. VDDIO must be up before any input is driven.
+  with three attempts in doc/attempts/). The mend planned with the four
+  throws switches the COM-to-gp2 coupling in only in continuity.
+- A pin above a valid VDDIO is over-voltage, which the specification does
+  not ask for. While vok is high each well sits at VDDIO, so such a pin
+  forward-biases its pfet's drain junction and turns that pfet on.
+- The pdown bench reads the wells, keeper and detectors as schematic; the
+  layout of P1, P2, the keeper and the VDDIO-valid detector is not drawn.
+
+The lateral PNP at TG2's p+ in continuity, listed here before, was checked
+and refuted in the review of version 1 as built (doc/design_review.rst): the
+forward current into the n-wells at COM is 0.5 to 2.1 uA in all at +100 uA,
+so even an alpha of 1 puts at most about 2 uA into an input, against 10 uA.
 
 ## Running it
 

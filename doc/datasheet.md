@@ -24,7 +24,7 @@ Errors are untrimmed.
          shunt a: ma to VSS |                    | 2 x joitap_throw, pad shunt,     |
  IN_B --[TG1b]--mb--[TG2b]--+-- COM --[R_series]-- PAD --+-- pad shunt to VSS       |
          shunt b: mb to VSS                      +-------|--------------------------+
-                                                    joitap_esd: diode to VDDIO, diode from VSS
+                                                    joitap_esd: diode to nw_c, diode and clamp from VSS
 ```
 
 ## Pins
@@ -34,8 +34,8 @@ Errors are untrimmed.
 | VDDIO | supply | | 3.0 to 5.5 V, the signal path, level shifters, decode and drivers |
 | VCORE | supply | | 1.62 to 1.98 V, the controller |
 | VSS | ground | | common ground and substrate |
-| PAD | analog | VDDIO | test pad, 10 pF and 10 Mohm of tester load assumed |
-| IN_A, IN_B | analog | VDDIO | internal nodes, 0.2 V to VDDIO - 0.2 V, source impedance 1 kohm assumed |
+| PAD | analog | VDDIO | test pad, 10 pF and 10 Mohm of tester load assumed; its up-diode goes to nw_c, so it may be driven with VDDIO absent |
+| IN_A, IN_B | analog | VDDIO | internal nodes, 0.2 V to VDDIO - 0.2 V, source impedance 1 kohm assumed; each has a well of its own, so it may be live with VDDIO absent |
 | CLK | input | VCORE | controller clock, 20 to 50 MHz; it may stop while a state is held |
 | RST_N | input | VCORE | asynchronous reset, active low, forces park |
 | KEY[3:0] | input | VCORE | unlock key, 4'hA |
@@ -85,16 +85,30 @@ once the pad has settled, and the state holds without it.
 
 - VDDIO and VCORE may come up in either order. RST_N should be held low
   until both are valid. The VCORE-absent detector holds the decode in park
-  while VCORE is below 1.25 to 1.47 V (over the corners, slow
-  ramp), whatever the controller's outputs are, and clears both level
-  shifters. No throw was closed at any instant of either power-up order,
-  power-down or a VCORE dropout (rows startup and startup_mismatch,
-  0 ns).
-- VDDIO must be up before any input is driven. With VDDIO at 0 V every
-  PMOS gate sits at 0 V and each transmission gate conducts: a check of the
-  first cut at tt drew 0.22 mA from IN_A at 1.2 V and 1.9 mA from IN_B at
-  3.0 V, each through 1 kohm. This was not repeated on the present circuit.
-  The four-throw version is planned with a power-down-tolerant pad.
+  while VCORE is below 1.25 to 1.50 V (over the corners, slow ramp),
+  whatever the controller's outputs are, and clears both level shifters.
+  No throw was closed at any instant of either power-up order, power-down
+  or a VCORE dropout (startup bench, rows startup and startup_mismatch).
+- With VCORE up and VDDIO still at 0 V, VCORE draws 0.8 nA (ss_cold_3v0),
+  1.1 nA (tt) and 90 nA (ff_hot_5v5) once settled, and at most 0.14 uA
+  while it rises (startup bench, `signoff sim` at each of those corners).
+  No VCORE node reaches a source or drain in the VDDIO domain.
+- The VDDIO-valid detector asserts vok when VDDIO passes 2.35 to 2.58 V
+  and releases it 0.12 to 0.21 V lower (vok bench, five corners, 10 ms
+  ramps). While vok is low every make and shunt request is off, each of the
+  wells nw_a, nw_b and nw_c follows its own pin, and a keeper holds every
+  switch gate off at its well or at VSS.
+- With VDDIO absent (held at 0 V or open), PAD and the inputs may be driven
+  anywhere from 0 to 5.5 V, alone or together, with VCORE absent or up. At
+  tt every pin then draws nanoamps (pad 5.6 nA, each input 4.8 nA, into a
+  held VDDIO 0.9 nA, from VCORE 64 nA at most) and no series switch passes
+  its threshold (pdown bench at tt). The other corners are not yet measured
+  on this bench (signoff/pending).
+- Park needs VDDIO: with VDDIO absent the shunts are off too, so the pad is
+  not shunted and follows whatever drives it.
+- A pin above a valid VDDIO is over-voltage and is not supported. While vok
+  is high each well sits at VDDIO, so such a pin forward-biases its pfet's
+  drain junction into its well and turns that pfet on.
 
 ## Electrical characteristics
 
@@ -183,16 +197,20 @@ its isolation reads about 13 dB better at 10 MHz than the transistors
 
 ![Insertion loss and isolation](frequency.png)
 
-The drawn core, 62.4 um x 39.7 um:
+The drawn core, 65.4 um x 37.7 um:
 
 ![joitap_core](core.png)
 
 ## Pad protection
 
-The pad has a diode_pd2nw_05v5 of 4 um x 25 um to VDDIO and a
-diode_pw2nd_05v5 of 6 um x 25 um from VSS, behind R_series from the throws
-(two res_high_po legs of 5.73 um x 5.8 um in parallel, 200 ohm). No ESD
-rating is simulated or claimed.
+The pad has a diode_pd2nw_05v5 of 4 um x 25 um to nw_c, the well that sits
+at VDDIO while VDDIO is valid and follows COM while it is absent, so a
+forced +100 uA in continuity still reads a diode drop above VDDIO and lifts
+nw_c by at most 20 mV (row continuity_well_lift). A diode_pw2nd_05v5 of
+4 um x 25 um from VSS and a grounded-gate nfet (20 um x 2 um) sit between
+the pad and VSS, behind R_series from the throws (two res_high_po legs of
+5.73 um x 5.8 um in parallel, 200 ohm). No ESD rating is simulated or
+claimed.
 
 ## How the figures were made
 

@@ -218,3 +218,62 @@ charge went onto the 10 pF pad when it opened at 5.5 V of gate swing. The
 shunt is now 8 um (nf 2, l 1), 520 ohm, which still discharges the pad in
 5.2 ns against 120 ns of park. change50 at ff_cold_5v5 then read 5.68 mV
 (`signoff sim signoff/joitap.toml change50 --corner ff_cold_5v5`, extracted core).
+
+## VCORE fed VDDIO through the gp2 hold gate
+
+The pfet that put the gp2 hold gate at VCORE in continuity had its source on
+VCORE and its n-well on VDDIO. With VCORE up and VDDIO at 0 V, which the
+datasheet allowed, that source was a forward-biased junction: 2.2 mA at tt
+from VCORE into VDDIO in a check of that device alone, enough to lift an
+open VDDIO to 0.7 to 1.4 V and to trigger latch-up. No bench saw it, because
+the startup bench drove both supplies from ideal sources and read no VCORE
+current. The hold gate is now made in VDDIO (two pfet diode drops below
+VDDIO in continuity, pulled down by copies of the VCORE-absent detector's
+reference), and the startup bench prints the VCORE current while VDDIO is
+still at 0 V (row startup_vcore_current).
+
+## A live input fed an absent VDDIO
+
+With VDDIO at 0 V and IN_B at 3.0 V through 1 kohm, version 1 drew 1.9 mA
+from IN_B, 1.46 mA of it through TG1's pfet drain junction into its n-well,
+which sat on VDDIO. The rest went through the channels, whose gates sat at
+0 V, and one input lifted an open VDDIO to 2.0 V. No gate drive removes a
+junction path, so each pin now has a well of its own (nw_a, nw_b, nw_c),
+tied to VDDIO while vok is high and following its pin while VDDIO is
+absent, and a keeper holds every gate line off (pdown bench).
+
+## P1 of nw_c was stressed by the continuity current
+
+The first cut drove P1's gate to VSS. In continuity +100 uA flows from the
+pad diode through P1 of nw_c into VDDIO and lifts nw_c 12 to 19 mV above
+VDDIO, so at VDDIO 5.5 V P1's gate stood 5.51 to 5.52 V from its drain
+(cont bench, ss_cold_5v5, ff_cold_5v5 and ff_hot_5v5). P1's gate now stops
+a pfet threshold above VSS. The weaker drive lifted nw_c by 21 to 23 mV at
+3.0 and 3.3 V, so P1 of nw_c went from 30 um to 48 um: 17.3 mV at
+ss_cold_3v0, where the lift is largest.
+
+## The VDDIO-valid detector's first cuts
+
+The detector compares the current that VDDIO pushes through a pfet diode
+and an nfet diode in series with a copy of its own resistor-set reference
+(vok bench). Its first cuts failed in these ways, each found on the vok
+bench at one corner and mended:
+
+- With the start-up chain's gates on vok, 84 um^2 of gate coupled vok up to
+  0.6 of VDDIO below 0.8 V. The chain's gates now sit on VSS behind one
+  small switch on vok.
+- A capacitor kick alone started the reference only near 3 V at ss and
+  -40 C, since its mirror gate carries 0.85 pF. A start-up chain was added,
+  first 40 um long, which beat its sink at cold above 2.3 V so that the
+  reference oscillated; it is 200 um now, with a sink of 40 units.
+- At ff, 125 C and 5.5 V the current was four times that at tt, from drain
+  lowering of 1 um current units and a limiter that left the first inverter
+  half on. The units are 8 um long now and the limiter is gone.
+- On a 1 us VDDIO fall vok stayed high down to 0 V, because the nA-level
+  reference cannot follow. A hold node that lags VDDIO by about 2 us now
+  pulls the comparator low when VDDIO falls a pfet threshold below it.
+- On a 20 us fall at ss_cold_5v5 vok fell only at 1.0 V, as the mirror
+  gate's capacitance to VSS drew the loop's current. xref2 was cut to
+  16/8 um and the mirror gate got 100 fF to VDDIO.
+- A comparator ratio of 9 gave 0.75 V of hysteresis; it is 1.75 now, for
+  124 to 208 mV.
