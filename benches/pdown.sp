@@ -59,7 +59,7 @@ rfloat_gp2_b xpath.gp2_b 0 1e12
 * THRESHOLD DEVICES
 * One finger of each series switch, nfet 7/0.7 and pfet 5/0.5, at
 * |Vds| = 0.1 V. The threshold is the gate voltage at 100 nA x W/L = 1 uA,
-* read from a 30 us gate ramp (1e5 V/s, so overlap current stays below 1 nA).
+* read from a dc sweep of the gate.
 vtgate tgate 0 dc 0 pwl(0 0 30u 3)
 vtdn tdn 0 0.1
 xtn tdn tgate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -73,12 +73,16 @@ set num_threads=1
 * SOLVER
 * With VDDIO absent, whole stacks of the logic float at nanoamps, and
 * Newton steps jitter there until ngspice stops with a timestep too small.
-* A 1 nA current tolerance (1 % of the tightest limit), reltol 1e-3, 100
-* iterations a step and gmin 1e-11 (under 0.1 nA a junction at 5.5 V) let
-* every transient finish, and vntol 0.1 mV keeps nodes at nanovolts from
-* setting the timestep. Transients start from 0 V everywhere (uic), which
-* is exact since every source starts there.
-option abstol=1e-9 reltol=1e-3 itl4=100 gmin=1e-11 vntol=1e-4
+* A 1 nA current tolerance (1 % of the tightest limit), reltol 1e-3 and
+* gmin 1e-11 (under 0.1 nA a junction at 5.5 V) let every transient finish,
+* and vntol 0.1 mV keeps nodes at nanovolts from setting the timestep.
+* Tighter settings (0.1 nA, 1 uV, gmin 1e-12) stalled the input sweeps at
+* ff_hot_5v5 in steps of a few ns. The pad is swept with both inputs at
+* 0 V: with both open the sweep stopped near 5.1 V at the cold corners;
+* the pad held at 5.5 V with both inputs open runs as a held case.
+* Transients start from 0 V everywhere (uic), which is exact since every
+* source starts there.
+option abstol=1e-9 reltol=1e-3 vntol=1e-4 gmin=1e-11
 
 * SAVED VECTORS
 set gate_list
@@ -90,7 +94,9 @@ save v(xpath.vok) v(xpath.com) v(xpath.mid_a) v(xpath.mid_b) v(xpath.gn_a) v(xpa
 save v(xpath.gp_a) v(xpath.gp_b) v(xpath.gp2_a) v(xpath.gp2_b)
 
 * THRESHOLDS
-tran 0.1u 30u uic
+* A dc sweep of the threshold devices' gate, with every other source at
+* 0 V, so that no transient of the unpowered circuit is needed here.
+dc vtgate 0 3 0.005
 let vdd_corner = v(corner_vdd)[0]
 let vio_corner = v(corner_vddio)[0]
 let vtop = vio_corner - 0.2
@@ -101,8 +107,8 @@ let log_n = ln(abs(i(vtdn)) + 1e-18)
 let log_p = ln(abs(i(vtdp)) + 1e-18)
 let vtn = -1
 let vtp = -1
-meas tran vtn find v(tgate) when log_n=-13.8155
-meas tran vtp find v(tgate) when log_p=-13.8155
+meas dc vtn find v(tgate) when log_n=-13.8155
+meas dc vtp find v(tgate) when log_p=-13.8155
 set vtn = "$&vtn"
 set vtp = "$&vtp"
 set threshold_ok = 1
@@ -114,7 +120,9 @@ echo "switch thresholds at 1 uA: nfet $vtn V, pfet $vtp V"
 
 * RUNNING RESULTS
 set failures = 0
+set ramp_failures = 0
 set transients = 0
+set ramp_transients = 0
 set worst_pad = 0
 set worst_in = 0
 set worst_vddio = 0
@@ -139,7 +147,7 @@ end
 * Sweeps are 2 ms ramps in a transient, not dc sweeps: a failed dc point
 * silently takes a transient one, and this circuit fails dc points at random
 * levels. At 2.75 V/ms the pin capacitance adds about 5 nA.
-set static_cases = ( 1122 1212 1221 1111 2102 2120 2012 2210 2021 2201 2111 )
+set static_cases = ( 1100 1212 1221 1111 2122 2102 2120 2012 2210 2021 2201 2111 )
 set ramp_cases = ( 3100 3010 4100 4010 5210 )
 foreach state 1 2 3 4 5
   alter rvio_sw r = 1
@@ -224,6 +232,9 @@ foreach state 1 2 3 4 5
     set ramp_time = 10u
     set step = 0.5u
     set stop = 50u
+    if $kind eq 2
+      set stop = 80u
+    end
     if $kind eq 1
       set ramp_time = 2m
       set step = 40u
@@ -255,6 +266,16 @@ foreach state 1 2 3 4 5
       set step = 10u
       set stop = 10.2m
       set case_text = "$case_text, VDDIO falling from 3.0 V in 10 ms, code 01"
+    end
+    * Steps of at most 2 us in the 10 ms ramps and the fall: where vok
+    * falls, the wells and the keeper's supply move by volts within one
+    * 20 us step, and such a step once left the keeper's supply at 6.8 V,
+    * above every well that feeds it (a solver artefact: it read 3.6 V with
+    * the same circuit and smaller steps). Elsewhere the output step bounds
+    * the step.
+    set tmax = $step
+    if $kind ge 4
+      set tmax = 2u
     end
 
     set op_ok = 0
@@ -296,9 +317,18 @@ foreach state 1 2 3 4 5
           if $kind eq 5
             set level = 2.8
           end
-          destroy all
           alter @vlevel[pwl] = [ 0 0 $ramp_time $level ]
-          tran $step $stop uic
+          * A held level arrives as a node that goes live does, approaching
+          * 5.5 V with a 5 us time constant. A linear 10 us ramp that stops
+          * dead left the gate lines and wells settling after it, and their
+          * coupling lifted IN_A 0.6 mV above its 5.5 V source (ss_cold_5v5);
+          * every device that faces a pin with its gate at VSS or VDDIO then
+          * stands at the pin's voltage, and that is the figure read.
+          if $kind eq 2
+            alter @vlevel[pwl] = [ 0 0 2u 1.98 4u 3.25 6u 4.06 8u 4.58 10u 4.91 14u 5.27 18u 5.42 24u 5.48 30u 5.497 36u 5.5 ]
+          end
+          destroy all
+          tran $step $stop 0 $tmax uic
           set done = 0
           strcmp no_plot $curplot const
           if $no_plot ne 0
@@ -308,9 +338,14 @@ foreach state 1 2 3 4 5
           end
           if $done eq 0
             echo "error: $case_text, the transient did not complete"
-            let count = $failures + 1
-            set failures = "$&count"
             set usable = 0
+            if $state eq 5
+              let count = $ramp_failures + 1
+              set ramp_failures = "$&count"
+            else
+              let count = $failures + 1
+              set failures = "$&count"
+            end
           end
         end
       end
@@ -338,8 +373,8 @@ foreach state 1 2 3 4 5
           echo "  $case_text: $held_pin peak $&peak_ua uA, $&peak_low_ua uA while vok is low; over-voltage for $&over_us us, left out"
           if vecmax(vok_high) lt 1
             echo "error: $case_text, vok never rose"
-            let count = $failures + 1
-            set failures = "$&count"
+            let count = $ramp_failures + 1
+            set ramp_failures = "$&count"
           end
         end
         if $kind eq 5
@@ -354,8 +389,8 @@ foreach state 1 2 3 4 5
           echo "  $case_text: vok falls at $&vok_fall s, VDDIO $&fall_vio V; IN_A peak $&peak_low_ua uA after it"
           if (vecmax(vok_high) lt 1) or (vecmax(closed) lt 1)
             echo "error: $case_text, vok never rose or throw A never closed"
-            let count = $failures + 1
-            set failures = "$&count"
+            let count = $ramp_failures + 1
+            set ramp_failures = "$&count"
           end
         end
 
@@ -367,9 +402,13 @@ foreach state 1 2 3 4 5
           set worst_gate_case = "$case_text, $analysis_text, $vio_text, $vcore_text"
         end
 
-        if $analysis eq 2
+        if ($analysis eq 2) and ($state le 4)
           let count = $transients + 1
           set transients = "$&count"
+        end
+        if ($analysis eq 2) and ($state eq 5)
+          let count = $ramp_transients + 1
+          set ramp_transients = "$&count"
         end
 
         * Series switches
@@ -432,7 +471,7 @@ foreach state 1 2 3 4 5
           let vddio_v_now = vecmax(vddio_v)
           echo "  $case_text, $analysis_text: PAD $&pad_now uA, inputs $&in_now uA, VDDIO $&vddio_now uA and up to $&vddio_v_now V, VCORE $&vcore_now uA, $&case_switches switches on, gate $&gate_stress_v V"
           if ($kind eq 2) and ($analysis eq 2)
-            let late = time ge 40u
+            let late = time ge 70u
             let pad_late = vecmax(pad_ua * late)
             let in_late = vecmax(in_ua * late)
             if (pad_late gt 1.1 * pad_now + 1e-3) or (in_late gt 1.1 * in_now + 1e-3)
@@ -489,20 +528,27 @@ echo "open VDDIO rises to $open_vddio V at most"
 echo "largest gate-to-channel voltage $worst_gate V at $worst_gate_device, $worst_gate_case"
 let switches = $sw_n1_a + $sw_n2_a + $sw_p1_a + $sw_p2_a + $sw_n1_b + $sw_n2_b + $sw_p1_b + $sw_p2_b
 echo "switches on: throw A TG1 n $sw_n1_a p $sw_p1_a, TG2 n $sw_n2_a p $sw_p2_a; throw B TG1 n $sw_n1_b p $sw_p1_b, TG2 n $sw_n2_b p $sw_p2_b"
-* Every one of the 49 transients must have run.
-if ($failures eq 0) and ($transients eq 49)
+* The currents need all 48 held and swept transients, the gate figure and
+* the switch count the 5 ramps too.
+let static_ok = ($failures eq 0) and ($transients eq 48)
+let ramps_ok = ($ramp_failures eq 0) and ($ramp_transients eq 5)
+if static_ok
   echo "pdown_pad_ua = $worst_pad"
   echo "pdown_input_ua = $worst_in"
   echo "pdown_vddio_ua = $worst_vddio"
   echo "pdown_vcore_ua = $worst_vcore"
-  echo "pdown_gate_v = $worst_gate"
-  if $threshold_ok eq 1
-    echo "pdown_switches_on = $&switches"
-  else
-    echo "error: no switch count, the threshold ramp failed"
-  end
 else
-  echo "error: $failures analyses failed and $transients of 49 transients ran, no figure printed"
+  echo "error: $transients of 48 held and swept transients ran, no current printed"
+end
+if static_ok and ramps_ok
+  echo "pdown_gate_v = $worst_gate"
+else
+  echo "error: $ramp_transients of 5 ramps ran, no gate figure printed"
+end
+if static_ok and ramps_ok and ($threshold_ok eq 1)
+  echo "pdown_switches_on = $&switches"
+else
+  echo "error: no switch count, a transient or the threshold ramp failed"
 end
 .endc
 

@@ -4,9 +4,9 @@
 * Junction areas and perimeters follow the kit's generators: per finger of
 * width f = w/nf, each diffusion strip is f*0.29 um^2 and 2*(f+0.29) um round.
 
-.subckt joitap_bbm_inv a y vddio vss wn=0.42 wp=1
+.subckt joitap_bbm_inv a y vddio vss wn=0.42 wp=1 lp=0.5
 xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} $ width from the instance
-xp y a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width from the instance
+xp y a vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} $ width and length from the instance
 .ends joitap_bbm_inv
 
 * Skewed inverters that sense a switch gate line. The low-trip one reports
@@ -187,8 +187,12 @@ xgpa gpa_pre gp_a nw_a vss joitap_bbm_inv wn=1.5 wp=3 $ 0.7 pF in about 4 ns at 
 xgnb make_bn gn_b vddio vss joitap_bbm_inv wn=1 wp=2 $ as xgna
 xprb make_bn gpb_pre vddio vss joitap_bbm_inv wn=0.84 wp=2 $ as xpra
 xgpb gpb_pre gp_b nw_b vss joitap_bbm_inv wn=1.5 wp=3 $ as xgpa
-* Below the pfet threshold, 1.1 V at ss and cold, no driver or hold can lift
-* a pfet gate line, so each one is coupled to its well to follow it.
+* Below the pfet threshold no driver or hold can lift a pfet gate line, so
+* each one is coupled to its well, which follows its input through P2 and
+* TG1's drain junction while VDDIO is absent. Coupled to VDDIO instead, a
+* line held at 0 V with VDDIO let TG1's pfet reach 1.46 V of gate drive on a
+* 10 us input edge to 5.5 V (tt); coupled to the input, it followed an input
+* that a throw's break kicks (the inputs carry no capacitance of their own).
 xcpa gp_a nw_a sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF: with the throw's own coupling, 0.2 V behind at 1 V
 xcpb gp_b nw_b sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcpa
 * TG2 PFET GATE LINES
@@ -240,8 +244,14 @@ xcp2b gp2_b nw_c sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as xcp2a
 xp2sb gp2_b nw_c com nw_c sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xp2sa
 
 * SHUNT DRIVERS
-xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=1 $ 0.05 pF in about 2 ns at 3.3 V
-xshb make_sbn sh_b vddio vss joitap_bbm_inv wn=0.5 wp=1 $ as xsha
+* A mid shunt that makes at 5.3 V pulls mid down by 5.3 V, and TG1's and
+* TG2's gate-to-drain capacitance pull the open throw's gp line with it:
+* with a 2 ns edge gp came 0.41 V below VDDIO (0.38 V with its coupling
+* capacitor on VDDIO), past the 0.4 V at which a switch counts as made, and
+* gn 0.95 V below VSS (change bench, ss_cold_5v5). A slow pull-up lets mid fall over several ns; the shunt's
+* on-resistance and its release are as before.
+xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=0.42 lp=2 $ 0.05 pF in about 10 ns at 3.3 V
+xshb make_sbn sh_b vddio vss joitap_bbm_inv wn=0.5 wp=0.42 lp=2 $ as xsha
 xshp make_spn sh_p vddio vss joitap_bbm_inv wn=0.84 wp=2 $ 0.1 pF in about 2 ns at 3.3 V
 
 .ends joitap_bbm

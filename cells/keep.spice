@@ -13,7 +13,7 @@ xp line vok nw nw sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd
 xn line hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a leakage hold, as joitap_keep_up
 .ends joitap_keep_down
 
-.subckt joitap_keep vok gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss
+.subckt joitap_keep vok hold gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss
 
 * SUPPLY FROM THE HIGHEST WELL
 * Each diode-connected nfet conducts only from its well to top, so no well
@@ -21,12 +21,23 @@ xn line hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218
 xda nw_a nw_a top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ charges top and the hold gates only
 xdb nw_b nw_b top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xda
 xdc nw_c nw_c top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xda
+* top carries only junctions and gate loads; when vok falls and a well
+* jumps by volts, a bench with 20 us steps left it at 6.8 V, above every
+* well that feeds it, and with 2 us steps at 6.5 V (pdown bench,
+* ss_cold_5v5, VDDIO ramps of 10 ms). With 0.1 pF of its own it reads as
+* it should, and it holds the gate holds longer.
+xctop top vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, several times the node's own
 
 * HOLD SIGNAL
 * hold is top while vok is low and VSS while it is high; with vok at VDDIO
 * and top below it the pfet is off, so nothing flows in either state.
 xhn hold vok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ five gate loads
 xhp hold vok top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xhn
+* With VDDIO at 0 V nothing drives vok, and leakage from the wells lifted it
+* to 0.5 V with the pad at 5.1 V (pdown bench, ss_cold_5v5), half-way to the
+* threshold of P1's gate driver, whose turning on would tie a well to VDDIO.
+* hold pulls vok down while it is low; vok's own driver overrides it easily.
+xvk vok hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long: 20 times weaker than vok's driver
 
 * PFET GATE LINES AT THEIR WELLS
 xkpa gp_a nw_a vok joitap_keep_up

@@ -78,7 +78,7 @@ proc simulate {name deck} {
 
 proc deck_start {title} {
     global header netlist
-    return "$title\n.include $header\n.include $netlist\n.subckt model_junctions in_a in_b com mid_a mid_b vddio vss\n[junction_lines]\n.ends model_junctions\n\nvvddio vddio 0 {vddio}\nvvcore vcore 0 {vdd}\nrvcore vcore 0 1meg\n"
+    return "$title\n.include $header\n.include $netlist\n.subckt model_junctions in_a in_b com mid_a mid_b nw_a nw_b vss\n[junction_lines]\n.ends model_junctions\n\nvvddio vddio 0 {vddio}\nvvcore vcore 0 {vdd}\nrvcore vcore 0 1meg\n"
 }
 
 # Gate levels of one throw: closed, NMOS only, PMOS only or open, with the
@@ -99,8 +99,8 @@ vgp_b gp_b 0 0
 vgp2_b gp2_b 0 0
 vsh_b sh_b 0 0
 vsh_p sh_p 0 0
-xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio 0 joitap_core
-xjunctions in_a in_b com mid_a mid_b vddio 0 model_junctions
+xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vddio vddio 0 joitap_core
+xjunctions in_a in_b com mid_a mid_b vddio vddio 0 model_junctions
 vin_a in_a 0 1
 vin_b in_b 0 1
 ipad pad 0 0
@@ -173,8 +173,8 @@ vgp_b gp_b 0 $vddio
 vgp2_b gp2_b 0 $vddio
 vsh_b sh_b 0 $vddio
 vsh_p sh_p 0 0
-xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio 0 joitap_core
-xjunctions in_a in_b com mid_a mid_b vddio 0 model_junctions
+xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p vddio vddio vddio 0 joitap_core
+xjunctions in_a in_b com mid_a mid_b vddio vddio 0 model_junctions
 vin_a in_a 0 dc $middle ac 0
 vin_b in_b 0 dc $middle ac 0
 vcom com_force 0 dc $middle ac 0

@@ -277,3 +277,62 @@ bench at one corner and mended:
   16/8 um and the mirror gate got 100 fF to VDDIO.
 - A comparator ratio of 9 gave 0.75 V of hysteresis; it is 1.75 now, for
   124 to 208 mV.
+
+## P1's gate driver latched with P1 off
+
+P1's gate is pulled low by an nfet on vok and lifted to the well by a pfet
+on vok while vok is low. That pfet also conducts whenever the well stands a
+threshold above vok, as it does in continuity with +100 uA forced into the
+pad: with both devices near the same strength, the pfet lifted P1's gate,
+P1 let go, the well rose further and the pair held a second operating
+point with the pad at 8.3 V and 37.8 uA from an input (cont bench,
+ss_cold_3v0, in the clean-clone run of the first power-down cut). The nfet
+and its pfet to VSS are now 2 um and 4 um wide and the lifting pfet is
+0.42/8 um, so the pull-down wins by far: pad 3.945 V and nw_c 3.017 V in an
+operating point of the continuity deck at ss_cold_3v0.
+
+## gp lines dragged by a mid shunt that makes at 5.3 V
+
+Each TG1 pfet gate line carries 0.2 pF so that it follows its well while
+VDDIO is absent. With the first power-down cut, the break-before-make gap
+read -3483 ns at ss_cold_5v5, ff_cold_5v5 and ff_hot_5v5 (change bench, in
+the clean-clone run of that cut): when a mid shunt made at 5.3 V, mid fell
+in about 2 ns, and TG1's and TG2's gate-to-drain capacitance and the deep
+n-well's junction at mid pulled the open throw's gp line 0.41 V below
+VDDIO for 0.3 ns, past the 0.4 V at which a switch counts as made; gn went
+0.95 V below VSS. The capacitor was tried on VDDIO (0.38 V, met by 20 mV,
+but then a gp line is held at 0 V with VDDIO and TG1's pfet turned on by a
+10 us input edge with VDDIO absent), on the input (the input, which carries
+no capacitance of its own in the benches, was kicked by the break and gp
+with it) and on the well with 1 pF decoupling the well (0.41 V still). The
+mid shunts' pull-up is now 0.42/2 um, so mid falls over about 10 ns, and
+the capacitor is on the well: 21.9 ns at ss_cold_5v5 and 13.3 ns at
+ff_cold_5v5 (change bench, single runs at those corners).
+
+## vok floated with VDDIO absent
+
+With VDDIO at 0 V nothing drives vok, and leakage from the wells lifted it
+to 0.5 V with the pad at 5.1 V (pdown bench, ss_cold_5v5), half-way to the
+threshold of P1's gate driver, whose turning on would tie a well to VDDIO.
+The keeper's hold signal now pulls vok to VSS through a 0.42/8 um nfet.
+
+## A well tied by nothing while VDDIO is partly up
+
+P2 has its gate on VDDIO, so it conducts only once its pin stands a pfet
+threshold above VDDIO. With VDDIO falling from 3.0 V, IN_A at 2.8 V and vok
+already low, no device held nw_a: it sank 0.66 V below IN_A, TG1's pfet
+conducted with its body forward-biased, mid rose above its deep n-well and
+the pdown bench's transient stopped there at every tolerance tried
+(ss_cold_5v5). Each well now has a second follower, xp2b, whose gate sits a
+pfet threshold below VDDIO while the keeper's hold is high, at VDDIO while
+vok is high and at VSS with VDDIO absent; the fall then ran at every
+corner.
+
+## The keeper's supply read above every well
+
+When vok falls and a well jumps by volts, the keeper's supply node (top),
+which carried only junctions and gate loads, read 6.8 V with 20 us steps
+and 6.5 V with 2 us steps, above every well that feeds it, while the same
+circuit read 3.6 V with other steps (pdown bench, ss_cold_5v5, VDDIO ramps
+of 10 ms). top now has 0.1 pF of its own, and the 10 ms ramps and the fall
+take steps of at most 2 us.
