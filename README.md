@@ -52,36 +52,37 @@ mid_a and mid_b.
 ## Results
 
 Every figure below was made by `bash .ci/run` (which runs `make test`) on a
-clean clone of commit be5d7ca, on this 8-core machine with an empty HOME,
-started 2026-12-24 08:29 UTC. The run took 33 min 53 s of wall time, above
+clean clone of commit e8be6a6, on this 8-core machine with an empty HOME,
+started 2026-12-25 02:25 UTC. The run took WALLTIME of wall time, above
 the aim of 30 minutes (listed as ci_time). signoff/core.toml, the drawn core
 alone, ended in SIGNOFF PASS, and signoff/joitap.toml in SIGNOFF OPEN: its
-only miss, the gate-to-channel row, is listed in signoff/pending with its
-figure.
+misses, the two gate-to-channel rows and the power-down switch count, are
+listed in signoff/pending with their figures.
 
 joitap_core is simulated from its extracted layout (capacitance only); the
 controller runs as kit cells from the netlist that OpenROAD's write_cdl
-writes, and the shifters, driver, detector, ESD cell and the junction devices
-of the top are schematic. signoff words every row of this kind-models
-configuration "on the schematic" all the same. Rows run at the five corners
-of the specification (tt, ss_cold_3v0, ss_cold_5v5, ff_cold_5v5, ff_hot_5v5)
-and with 8 fixed-seed mismatch samples where a row asks for them. The model,
-controller and flow rows are judged once. The four planted faults (two in
-circuits, one in the layout, one in the RTL) were each caught.
+writes, and the shifters, driver, wells, keeper, detectors, ESD cell and the
+junction devices of the top are schematic. signoff words every row of this
+kind-models configuration "on the schematic" all the same. Rows run at the
+five corners of the specification (tt, ss_cold_3v0, ss_cold_5v5,
+ff_cold_5v5, ff_hot_5v5) and with 8 fixed-seed mismatch samples where a row
+asks for them. The model, controller and flow rows are judged once. The
+five planted faults (three in circuits, one in the layout, one in the RTL)
+FAULTS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole mux through every state, failed checks, typical corner | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 671.07 | ohm | ss_cold_3v0 | 317.77 | 671.07 | met on the schematic |
-| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 98.667 | dB | ss_cold_3v0 | 98.667 | 100.05 | met on the schematic |
-| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5344 | MHz | ss_cold_3v0 | 9.5344 | 11.257 | met on the schematic |
-| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74352 | mV | ff_hot_5v5 | 0.41023 | 0.74352 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.481 | ns | ff_cold_5v5 | 13.481 | 49.185 | met on the schematic |
-| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.433 | ns | ff_cold_5v5 sample 2 | 13.433 | 13.528 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 662.98 | 717.06 | met on the schematic |
-| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.24881 | uA | tt | 0.24881 | 0.24881 | met on the schematic |
-| Off-state pad leakage at 125 C | at most 10 | 9.9352 | nA | ff_cold_5v5 temp=125 | 4.822 | 9.9352 | met on the schematic (stretch) |
+| Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 99.177 | dB | ss_cold_3v0 | 99.177 | 100.65 | met on the schematic |
+| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5648 | MHz | ss_cold_3v0 | 9.5648 | 11.269 | met on the schematic |
+| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74327 | mV | ff_hot_5v5 | 0.41023 | 0.74327 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.285 | ns | ff_cold_5v5 | 13.285 | 48.971 | met on the schematic |
+| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.112 | ns | ff_cold_5v5 sample 1 | 13.112 | 13.393 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 657.98 | 717.06 | met on the schematic |
+| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.36374 | uA | tt | 0.36374 | 0.36374 | met on the schematic |
+| Off-state pad leakage at 125 C | at most 10 | 9.936 | nA | ff_cold_5v5 temp=125 | 4.8283 | 9.936 | met on the schematic (stretch) |
 | Time with any throw closed during power-up in either supply order, controller locked | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Time with any throw closed during power-up in either supply order, mismatch samples | at most 0 | 0 | ns | tt sample 1 | 0 | 0 | met on the schematic |
 | Verilog-A model against the transistors, mid-scale on-resistance | at most 10 | 3.41 | % | ss_cold_3v0 | 1.284 | 3.41 | met |
@@ -91,24 +92,36 @@ circuits, one in the layout, one in the RTL) were each caught.
 | Controller after routing, worst setup slack over slow and fast corners | at least 0 | 13.305 | ns | tt | 13.305 | 13.305 | met |
 | Controller after routing, worst hold slack over slow and fast corners | at least 0 | 0.0935 | ns | tt | 0.0935 | 0.0935 | met |
 | Controller after routing, router and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.72497 | uA | ff_hot_5v5 | 0.55423 | 0.72497 | met on the schematic |
-| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 1.6962 | uA | ff_hot_5v5 | 0.0095921 | 1.6962 | met on the schematic |
-| Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 4.655 | V | ss_cold_5v5 | 2.4306 | 4.655 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.483 | ns | ff_cold_5v5 | 13.483 | 49.16 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 387.73 | ns | ss_cold_3v0 | 331.38 | 387.73 | met on the schematic |
-| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.682 | mV | ff_cold_5v5 | 3.283 | 5.682 | met on the schematic |
+| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.74124 | uA | ff_hot_5v5 | 0.47866 | 0.74124 | met on the schematic |
+| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 0.91965 | uA | ff_hot_5v5 | 0.012987 | 0.91965 | met on the schematic |
+| Rise of nw_c above VDDIO while +100 uA is forced in continuity, settled | at most 20 | 17.306 | mV | ss_cold_3v0 | 8.4656 | 17.306 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 5.4998 | V | ff_hot_5v5 | 3.0072 | 5.4998 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.287 | ns | ff_cold_5v5 | 13.287 | 48.936 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 387.73 | ns | ss_cold_3v0 | 331.39 | 387.73 | met on the schematic |
+| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.669 | mV | ff_cold_5v5 | 4.116 | 5.669 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, over both power-up orders, power-down and VCORE dropouts, whole mux | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Throws that fail to pass their input after power-up and after each VCORE dropout, whole mux | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
+| Current from VCORE while it is up and VDDIO is still at 0 V, settled, whole mux | at most 2 | 0.089512 | uA | ff_hot_5v5 | 0.00077843 | 0.089512 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | VCORE at which the VCORE-absent flag releases on a slow VCORE ramp, detector block | at most 1620 | 1470.9 | mV | ff_hot_5v5 | 1249.6 | 1470.9 | met on the schematic |
-| Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.3374 | mA/um | ff_cold_5v5 | 0.15184 | 0.3374 | met on the schematic |
-| Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6504 | V | ss_cold_5v5 | 3.3773 | 5.6504 | missed on the schematic |
+| Time vok is high with VDDIO below 1.5 V or low while VDDIO is held, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met |
+| vok edges beyond one rise and one fall on each VDDIO ramp, detector block (a missing edge is negative) | at least 0, at most 0 | 0 | edges | tt | 0 | 0 | met |
+| VDDIO at which vok rises on a 10 ms ramp, detector block | at least 2000, at most 2850 | 2580.6 | mV | ss_cold_5v5 | 2349.1 | 2580.6 | met |
+| VDDIO at which vok falls on a 10 ms ramp, detector block | at least 1900 | 2141.2 | mV | ff_hot_5v5 | 2141.2 | 2454.3 | met |
+| Rising less falling trip of vok, detector block | at least 100, at most 400 | 124.12 | mV | ss_cold_3v0 | 124.12 | 207.91 | met |
+| VDDIO-valid detector current from VDDIO, held at its value, settled transient | at most 600 | 205.97 | nA | ff_hot_5v5 | 87.738 | 205.97 | met |
+| Current into PAD with VDDIO absent (held at 0 V or open), VCORE absent or valid, every pin from 0 to 5.5 V, settled | at most 1 | 0.035395 | uA | ff_hot_5v5 | 0.011269 | 0.035395 | met on the schematic |
+| Current from IN_A or IN_B with VDDIO absent, settled, over the same cases | at most 0.1 | 0.055768 | uA | ff_hot_5v5 | 0.012775 | 0.055768 | met on the schematic |
+| Current fed into VDDIO held at 0 V by the pins, settled | at most 1 | 0.051799 | uA | ff_hot_5v5 | 0.0022724 | 0.051799 | met on the schematic |
+| Current from VCORE at its value with VDDIO at 0 V, settled | at most 2 | 0.0006051 | uA | ff_hot_5v5 | 0.00010533 | 0.0006051 | met on the schematic |
+| Series switches whose gate-to-source voltage passes its threshold at any instant with VDDIO absent, ramping or falling from a closed throw | at most 0 | 1 | switches | ff_cold_5v5 | 0 | 1 | missed on the schematic |
+| Largest gate-to-channel voltage of any device of the analog part over the power-down cases | at most 5.5 | 6.2295 | V | ff_hot_5v5 | 5.5 | 6.2295 | missed on the schematic |
+| Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.34049 | mA/um | ff_cold_5v5 | 0.15245 | 0.34049 | met on the schematic |
+| Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6157 | V | ss_cold_5v5 | 3.3881 | 5.6157 | missed on the schematic |
 
 The datasheet (doc/datasheet.md) and the stress report (doc/stress.md) take
-their figures from the same run.
-Commits after be5d7ca changed only doc/, this README and the wording of the
-stress report's generator (whose tests pass); the crossings record in
-doc/crossings.md was rerun with the present cells after that run.
+their electrical figures from the same run; the datasheet's test engineer's
+figures and curves are from the run of version 1 and say so.
 
 ## Layout
 
@@ -138,6 +151,15 @@ it.
 - A pin above a valid VDDIO is over-voltage, which the specification does
   not ask for. While vok is high each well sits at VDDIO, so such a pin
   forward-biases its pfet's drain junction and turns that pfet on.
+- With VDDIO absent every pin draws nanoamps at every corner and no series
+  switch turns on, but the pdown bench's gate-to-channel row is missed: a pin
+  at 5.5 V stands across every gate held at VSS or VDDIO that faces it, so
+  those devices sit at the 5.5 V limit, and the 1 us VDDIO ramps at the
+  5.5 V corners reach 5.65 to 6.23 V on devices of the VDDIO domain, not
+  yet traced. On the 10 ms ramps at ff_cold_5v5, which hold IN_A above a
+  valid VDDIO, TG1's pfet of throw A passes its threshold once (rows
+  pdown_gate_stress and pdown_switches_on, signoff/pending,
+  doc/attempts/pdown_gate_stress.md).
 - The pdown bench reads the wells, keeper and detectors as schematic; the
   layout of P1, P2, the keeper and the VDDIO-valid detector is not drawn.
 

@@ -91,19 +91,33 @@ once the pad has settled, and the state holds without it.
   or a VCORE dropout (startup bench, rows startup and startup_mismatch).
 - With VCORE up and VDDIO still at 0 V, VCORE draws 0.8 nA (ss_cold_3v0),
   1.1 nA (tt) and 90 nA (ff_hot_5v5) once settled, and at most 0.14 uA
-  while it rises (startup bench, `signoff sim` at each of those corners).
+  while it rises (startup bench, run R, five corners).
   No VCORE node reaches a source or drain in the VDDIO domain.
 - The VDDIO-valid detector asserts vok when VDDIO passes 2.35 to 2.58 V
-  and releases it 0.12 to 0.21 V lower (vok bench, five corners, 10 ms
+  and releases it 0.12 to 0.21 V lower (vok bench, run R, 10 ms
   ramps). While vok is low every make and shunt request is off, each of the
   wells nw_a, nw_b and nw_c follows its own pin, and a keeper holds every
   switch gate off at its well or at VSS.
 - With VDDIO absent (held at 0 V or open), PAD and the inputs may be driven
-  anywhere from 0 to 5.5 V, alone or together, with VCORE absent or up. At
-  tt every pin then draws nanoamps (pad 5.6 nA, each input 4.8 nA, into a
-  held VDDIO 0.9 nA, from VCORE 64 nA at most) and no series switch passes
-  its threshold (pdown bench at tt). The other corners are not yet measured
-  on this bench (signoff/pending).
+  anywhere from 0 to 5.5 V, alone or together, with VCORE absent or up.
+  Over the five corners each pin then draws nanoamps once settled: PAD at
+  most 35 nA, each input at most 56 nA, 52 nA into a held VDDIO and 1.2 nA
+  from VCORE (all at ff_hot_5v5 or ff_cold_5v5; 12 to 15 nA at tt and the
+  slow corners), and no series switch passes its threshold (pdown bench,
+  run R). While VDDIO is only partly up and vok low, each well follows its
+  pin through a second P2 whose gate sits a threshold below VDDIO.
+- Ramping VDDIO up and down with a pin at the top of the signal range holds
+  that pin above a valid VDDIO for most of each ramp, which is over-voltage
+  (below). On the 10 ms ramps at ff_cold_5v5 TG1's pfet of throw A passed
+  its threshold once, and on the 1 us ramps at the 5.5 V corners devices of
+  the VDDIO domain saw up to 6.23 V gate to channel (rows pdown_switches_on
+  and pdown_gate_stress, listed in signoff/pending). With VDDIO absent and a
+  pin at 5.5 V, every gate held at VSS or VDDIO that faces the pin stands at
+  5.5 V: 5.5 V is the pins' absolute maximum in power-down.
+- On a VDDIO fall from 3.0 V in 10 ms with throw A closed on IN_A at 2.8 V,
+  vok falls at 2.14 to 2.46 V of VDDIO, every make is released with it, and
+  IN_A draws at most 9.8 uA after that while the pad discharges (pdown
+  bench, run R).
 - Park needs VDDIO: with VDDIO absent the shunts are off too, so the pad is
   not shunted and follows whatever drives it.
 - A pin above a valid VDDIO is over-voltage and is not supported. While vok
@@ -112,7 +126,7 @@ once the pad has settled, and the state holds without it.
 
 ## Electrical characteristics
 
-Every figure below is from run S (see the end of this note). "Extracted"
+Every figure in this table is from run R (see the end of this note). "Extracted"
 means that joitap_core was simulated from its extracted layout, with the
 controller as kit cells and the shifters, driver, detector, ESD cell and the
 junction devices of the top as schematic. The worst is taken over the five
@@ -123,34 +137,51 @@ leakage, and over 8 mismatch samples where stated.
 |---|---|---|---|---|---|---|
 | On-path resistance, IN to PAD | 0.2 V to VDDIO - 0.2 V, either throw | 671 | 318 to 671 | at most 1200 | ohm | extracted |
 | On-resistance flatness | worst less least over the range | 322 (ss_cold_3v0) | 71 to 322 | | ohm | extracted |
-| Isolation, off throw to PAD | 10 MHz, 1 kohm source | 98.7 | 98.7 to 100.1 | at least 60 | dB | extracted |
-| -3 dB bandwidth | 1 kohm source, 10 pF pad load | 9.53 | 9.53 to 11.26 | at least 3 | MHz | extracted |
+| Isolation, off throw to PAD | 10 MHz, 1 kohm source | 99.2 | 99.2 to 100.7 | at least 60 | dB | extracted |
+| -3 dB bandwidth | 1 kohm source, 10 pF pad load | 9.56 | 9.56 to 11.27 | at least 3 | MHz | extracted |
 | DC transfer error | 1 kohm source, 10 Mohm load, off-throw leakage | 0.74 | 0.41 to 0.74 | at most 3 | mV | extracted |
-| Break-before-make gap | whole mux, 20 MHz | 13.48 | 13.48 to 49.19 | at least 5 | ns | extracted |
-| Break-before-make gap | 8 mismatch samples, ff_cold_5v5 | 13.43 | 13.43 to 13.53 | at least 5 | ns | extracted |
-| Break-before-make gap | whole mux, 50 MHz | 13.48 | 13.48 to 49.16 | at least 5 | ns | extracted |
-| Settling to 0.1 % from the STATE edge | 20 MHz | 717 | 663 to 717 | at most 1000 | ns | extracted |
+| Break-before-make gap | whole mux, 20 MHz | 13.28 | 13.28 to 48.97 | at least 5 | ns | extracted |
+| Break-before-make gap | 8 mismatch samples, ff_cold_5v5 | 13.11 | 13.11 to 13.39 | at least 5 | ns | extracted |
+| Break-before-make gap | whole mux, 50 MHz | 13.29 | 13.29 to 48.94 | at least 5 | ns | extracted |
+| Settling to 0.1 % from the STATE edge | 20 MHz | 717 | 658 to 717 | at most 1000 | ns | extracted |
 | Settling to 0.1 % from the STATE edge | 50 MHz | 388 | 331 to 388 | at most 1000 | ns | extracted |
-| Static current, VDDIO plus VCORE | tt, clock stopped, held state | 0.249 | | at most 2 | uA | extracted |
-| Off-state pad leakage | 125 C | 9.94 | 4.82 to 9.94 | at most 10 (stretch) | nA | extracted |
+| Static current, VDDIO plus VCORE | tt, clock stopped, held state | 0.364 | | at most 2 | uA | extracted |
+| Off-state pad leakage | 125 C | 9.94 | 4.83 to 9.94 | at most 10 (stretch) | nA | extracted |
 | Time with a throw closed at power-up | either order, locked, with 8 samples | 0 | 0 | 0 | ns | extracted |
-| Input current in continuity | +100 uA and -100 uA forced, whole mux | 0.72 | 0.55 to 0.72 | at most 10 | uA | extracted |
-| Input current in continuity, settled | operating points and a 1 ms hold | 1.70 | 0.01 to 1.70 | at most 10 | uA | extracted |
-| Pad at each make after park | 50 MHz | 5.68 | 3.28 to 5.68 | at most 10 | mV | extracted |
+| Input current in continuity | +100 uA and -100 uA forced, whole mux | 0.74 | 0.48 to 0.74 | at most 10 | uA | extracted |
+| Input current in continuity, settled | operating points and a 1 ms hold | 0.92 | 0.01 to 0.92 | at most 10 | uA | extracted |
+| Pad at each make after park | 50 MHz | 5.67 | 4.12 to 5.67 | at most 10 | mV | extracted |
 | VCORE at which park is released | slow VCORE ramp, detector bench | 1471 | 1250 to 1471 | at most 1620 | mV | schematic |
 | Flag released below VCORE 1.0 V | ramps and dropouts, whole mux and detector | 0 | 0 | 0 | ns | extracted, schematic |
-| Peak R_series current | each throw change, 1 us from STATE | 0.337 | 0.152 to 0.337 | at most 0.5 | mA/um | extracted |
-| Gate to channel, core switches and gp2 drive | changes and continuity | 5.65 | 3.38 to 5.65 | at most 5.5 (missed) | V | extracted |
-| Gate to channel, gp2 drive | continuity with +-100 uA forced, whole mux | 4.66 | 2.43 to 4.66 | at most 5.5 | V | extracted |
+| Peak R_series current | each throw change, 1 us from STATE | 0.340 | 0.152 to 0.340 | at most 0.5 | mA/um | extracted |
+| Gate to channel, core switches and gp2 drive | changes and continuity | 5.62 | 3.39 to 5.62 | at most 5.5 (missed) | V | extracted |
+| Gate to channel, gp2 drive | continuity with +-100 uA forced, whole mux | 5.50 | 3.01 to 5.50 | at most 5.5 | V | extracted |
+| Rise of nw_c above VDDIO | +100 uA forced in continuity, settled | 17.3 | 8.5 to 17.3 | at most 20 | mV | extracted |
+| VCORE current, VDDIO at 0 V | VCORE up first, settled, whole mux | 0.090 | 0.001 to 0.090 | at most 2 | uA | extracted |
+| VDDIO at which vok rises, falls | 10 ms ramps, detector block | 2.58, 2.14 | 2.35 to 2.58, 2.14 to 2.45 | 2.0 to 2.85, at least 1.9 | V | schematic |
+| vok hysteresis | rising less falling trip | 124 | 124 to 208 | 100 to 400 | mV | schematic |
+| vok glitches and extra edges | VDDIO ramps of 1 us, 20 us, 10 ms | 0 | 0 | 0 | | schematic |
+| VDDIO-valid detector current | VDDIO held, settled | 206 | 88 to 206 | at most 600 | nA | schematic |
+| Power-down current into PAD | VDDIO at 0 V or open, every pin 0 to 5.5 V | 35 | 11 to 35 | at most 1000 | nA | extracted |
+| Power-down current from each input | same cases | 56 | 13 to 56 | at most 100 | nA | extracted |
+| Power-down current into a held VDDIO | same cases | 52 | 2.3 to 52 | at most 1000 | nA | extracted |
+| Power-down current from VCORE | VCORE up, VDDIO at 0 V | 0.6 | 0.1 to 0.6 | at most 2000 | nA | extracted |
+| Series switches past threshold in power-down | any instant, VDDIO absent, ramping or falling | 1 (ff_cold_5v5) | 0 to 1 | 0 (missed) | | extracted |
+| Gate to channel in power-down | every device, pdown bench | 6.23 | 5.50 to 6.23 | at most 5.5 (missed) | V | extracted |
 | Model error, mid-scale on-resistance | against the extracted core | 3.41 | 1.28 to 3.41 | at most 10 | % | model |
 | Controller checks, unknown outputs, both-on traces | bench, reset test, proof | 0, 0, 0 | | 0 | | RTL |
 | Controller setup and hold slack | routed, slow and fast, 5 % derate, 50 MHz | 13.30 and 0.094 | | at least 0 | ns | routed |
 | Controller routing violations | router and antenna | 0 | | 0 | | routed |
 
-The gate-to-channel row is not met at the 5.5 V corners: doc/stress.md gives
-its figures by corner.
+The gate-to-channel rows are not met at the 5.5 V corners, nor is the
+power-down switch count at ff_cold_5v5 (see Power sequence): doc/stress.md
+gives the stress figures by corner, doc/attempts/ what was tried.
 
 ## Test engineer's figures
+
+These figures and the curves below are from run S, the sign-off run of
+version 1, before the wells, keeper and VDDIO-valid detector were added,
+and were not read again from run R.
 
 | Figure | Conditions | Worst | Over the corners | Unit | Source |
 |---|---|---|---|---|---|
@@ -214,16 +245,21 @@ claimed.
 
 ## How the figures were made
 
+- Run R is `bash .ci/run` on a clean clone of commit e8be6a6, on this 8-core
+  machine with an empty HOME, started 2026-12-25 02:25 UTC, WALLTIME of
+  wall time. It ended in SIGNOFF OPEN for signoff/joitap.toml (every miss
+  listed in signoff/pending) and SIGNOFF PASS for signoff/core.toml. The
+  electrical table is from its spec/table.md, the power sequence's
+  figures from its pdown and startup bench logs.
 - Run S is `bash .ci/run` on a clean clone of commit be5d7ca, on this 8-core
   machine, started 2026-12-24 08:29 UTC, 33 min 53 s of wall time. It ended in
   SIGNOFF OPEN for signoff/joitap.toml (every miss listed in signoff/pending)
-  and SIGNOFF PASS for signoff/core.toml. The table above is its
-  spec/table.md; the other figures were read from its bench logs.
+  and SIGNOFF PASS for signoff/core.toml. The test engineer's figures were
+  read from its bench logs.
 - The plots come from `make datasheet-plots DATASHEET_RUN=...` pointed at
   run S: the on-resistance and frequency curves from the model with the
   parameters that run S's model bench fitted (`make model-records`), the
   change from run S's change bench at tt.
 - The edge counts of the entry sequence are from an Icarus simulation of the
   RTL, not from a sign-off run.
-- The power-down figures with VDDIO absent are from a check of the first cut,
-  as said above.
+

@@ -1,6 +1,6 @@
 # Electrical stress
 
-This note is made by scripts/stress_report.tcl from the stress bench's runs in the clean-clone sign-off run of commit be5d7ca (`bash .ci/run`, 2026-12-24, started 08:29 UTC, extracted core). Do not edit it by hand.
+This note is made by scripts/stress_report.tcl from the clean-clone sign-off run of commit e8be6a6 (`bash .ci/run`, 2026-12-25, started 02:25 UTC, extracted core). Do not edit it by hand.
 
 The stress bench (benches/stress.sp) runs the whole mux with the controller acting at 50 MHz: park to B, B to A, A to B, B to continuity and continuity to park, with IN_A at 0.2 V and IN_B at VDDIO - 0.2 V through 1 kohm each, so that every make swings the 10 pF pad across the whole range. In continuity the tester forces +100 uA and then -100 uA at the pad. Each change is judged over 1 us from its STATE edge.
 
@@ -10,13 +10,13 @@ R_series is two res_high_po legs of 5.73 um, 11.46 um of width together. Its cur
 
 | Corner | Peak (mA) | Peak (mA/um) | DC (mA/um) | RMS (mA) | RMS (mA/um) |
 |---|---|---|---|---|---|
-| tt | 1.935 | 0.1688 | 0.002793 | 0.1775 | 0.01549 |
-| ss_cold_3v0 | 1.74 | 0.1518 | 0.002534 | 0.1583 | 0.01381 |
-| ss_cold_5v5 | 3.594 | 0.3136 | 0.004771 | 0.3154 | 0.02753 |
-| ff_cold_5v5 | 3.867 | 0.3374 | 0.004741 | 0.3251 | 0.02837 |
-| ff_hot_5v5 | 3.461 | 0.302 | 0.004744 | 0.3136 | 0.02736 |
+| tt | 1.94 | 0.1693 | 0.002783 | 0.1772 | 0.01547 |
+| ss_cold_3v0 | 1.747 | 0.1525 | 0.002523 | 0.158 | 0.01379 |
+| ss_cold_5v5 | 3.613 | 0.3152 | 0.004755 | 0.3152 | 0.0275 |
+| ff_cold_5v5 | 3.902 | 0.3405 | 0.004731 | 0.3249 | 0.02835 |
+| ff_hot_5v5 | 3.479 | 0.3035 | 0.004733 | 0.3133 | 0.02734 |
 
-The worst peak is 0.3374 mA/um at ff_cold_5v5, within the kit's maximum. The worst RMS is 0.02837 mA/um at ff_cold_5v5, within the preferred 0.1 mA/um.
+The worst peak is 0.3405 mA/um at ff_cold_5v5, within the kit's maximum. The worst RMS is 0.02835 mA/um at ff_cold_5v5, within the preferred 0.1 mA/um.
 
 ## Supply and parasitic bipolar current
 
@@ -24,11 +24,11 @@ The VDDIO figures are the largest peak and the largest charge drawn over one cha
 
 | Corner | VDDIO peak (mA) | VDDIO charge (pC) | NPN collector (mA) |
 |---|---|---|---|
-| tt | 1.166 | 9.968 | 0.2028 |
-| ss_cold_3v0 | 1.09 | 8.792 | 0.2001 |
-| ss_cold_5v5 | 2.912 | 20.84 | 0.4715 |
-| ff_cold_5v5 | 3.217 | 17.72 | 0.3904 |
-| ff_hot_5v5 | 2.401 | 20.48 | 0.2433 |
+| tt | 1.043 | 10.16 | 0.1043 |
+| ss_cold_3v0 | 0.9054 | 8.932 | 0.1096 |
+| ss_cold_5v5 | 2.83 | 21.13 | 0.2724 |
+| ff_cold_5v5 | 3.17 | 17.97 | 0.2153 |
+| ff_hot_5v5 | 2.365 | 20.7 | 0.1439 |
 
 ## Gate voltage
 
@@ -36,12 +36,12 @@ Gate to channel is an nfet's gate against the lower of its terminals and a pfet'
 
 | Corner | Changes (V) | Continuity (V) | Gate to any terminal (V) |
 |---|---|---|---|
-| tt | 3.377 | 2.43 | 4.07 |
-| ss_cold_3v0 | 3.387 | 2.792 | 3.928 |
-| ss_cold_5v5 | 5.65 | 4.628 | 6.428 |
-| ff_cold_5v5 | 5.621 | 4.34 | 6.427 |
-| ff_hot_5v5 | 5.614 | 4.007 | 5.998 |
+| tt | 3.394 | 2.988 | 4.086 |
+| ss_cold_3v0 | 3.388 | 2.977 | 3.946 |
+| ss_cold_5v5 | 5.616 | 4.873 | 6.437 |
+| ff_cold_5v5 | 5.6 | 4.983 | 6.435 |
+| ff_hot_5v5 | 5.584 | 5.5 | 6.001 |
 
-The worst gate to channel is 5.65 V over the changes (ss_cold_5v5) and 4.628 V in continuity (ss_cold_5v5). The worst gate to any terminal is 6.428 V at ss_cold_5v5.
+The worst gate to channel is 5.616 V over the changes (ss_cold_5v5) and 5.5 V in continuity (ff_hot_5v5). The worst gate to any terminal is 6.437 V at ss_cold_5v5.
 
 The gate to channel therefore misses the 5.5 V of the row. At VDDIO 5.5 V every switch that is on sits at that rating by design, so any line coupled above VDDIO exceeds it; doc/attempts/gate_channel_stress.md records what sets the figure and three attempts at it.
