@@ -53,11 +53,21 @@ mid_a and mid_b.
 
 Every figure below was made by `bash .ci/run` (which runs `make test`) on a
 clean clone of commit e8be6a6, on this 8-core machine with an empty HOME,
-started 2026-12-25 02:25 UTC. The run took WALLTIME of wall time, above
-the aim of 30 minutes (listed as ci_time). signoff/core.toml, the drawn core
-alone, ended in SIGNOFF PASS, and signoff/joitap.toml in SIGNOFF OPEN: its
-misses, the two gate-to-channel rows and the power-down switch count, are
-listed in signoff/pending with their figures.
+started 2026-12-25 02:25 UTC. The run took 77 min 31 s of wall time, far
+above the aim of 30 minutes (listed as ci_time), and it was not green:
+signoff/core.toml, the drawn core alone, ended in SIGNOFF PASS, but
+signoff/joitap.toml ended in SIGNOFF FAIL on its faults check, while its
+spec check was OPEN, its misses (the two gate-to-channel rows and the
+power-down switch count) all listed in signoff/pending. Two faults were not
+caught: the patch of gp2_wrong_throw no longer applied to the driver, and
+the faulted pdown bench of gp_driver_well stopped at the two slow corners.
+The commit after that run rebased the first patch and holds the second back
+(pdown_fault in signoff/pending). Of the whole run, only the rebased patch
+was checked again, by the ron bench on a patched copy (`signoff sim`): 1859
+ohm at ss_cold_3v0 against 1200 (671 ohm without it) and 803 ohm at tt.
+`signoff run signoff/joitap.toml --only faults` on a clean clone reruns the
+whole spec first, and was stopped unfinished; `bash .ci/run` was not
+repeated on the last commit.
 
 joitap_core is simulated from its extracted layout (capacitance only); the
 controller runs as kit cells from the netlist that OpenROAD's write_cdl
@@ -67,8 +77,8 @@ kind-models configuration "on the schematic" all the same. Rows run at the
 five corners of the specification (tt, ss_cold_3v0, ss_cold_5v5,
 ff_cold_5v5, ff_hot_5v5) and with 8 fixed-seed mismatch samples where a row
 asks for them. The model, controller and flow rows are judged once. The
-five planted faults (three in circuits, one in the layout, one in the RTL)
-FAULTS.
+faults that signoff/joitap.toml and signoff/core.toml plant are listed in
+each; the results of run R's faults check are given above.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

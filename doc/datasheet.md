@@ -246,9 +246,10 @@ claimed.
 ## How the figures were made
 
 - Run R is `bash .ci/run` on a clean clone of commit e8be6a6, on this 8-core
-  machine with an empty HOME, started 2026-12-25 02:25 UTC, WALLTIME of
-  wall time. It ended in SIGNOFF OPEN for signoff/joitap.toml (every miss
-  listed in signoff/pending) and SIGNOFF PASS for signoff/core.toml. The
+  machine with an empty HOME, started 2026-12-25 02:25 UTC, 77 min 31 s of
+  wall time. Its spec check for signoff/joitap.toml was OPEN (every miss
+  listed in signoff/pending), its faults check failed on two planted faults
+  (see the README), and signoff/core.toml ended in SIGNOFF PASS. The
   electrical table is from its spec/table.md, the power sequence's
   figures from its pdown and startup bench logs.
 - Run S is `bash .ci/run` on a clean clone of commit be5d7ca, on this 8-core
