@@ -115,7 +115,10 @@ proc walk {cell path nets extracted} {
                 fail "$path.$name: [llength $names] nodes for the [llength $::ports($child)] ports of $child"
             }
             set inside $extracted
-            if {$inside eq "" && $child in $::extracted_cells} { set inside $path.$name }
+            if {$inside eq "" && $child in $::extracted_cells} {
+                set inside $path.$name
+                set ::extracted_cell($inside) $child
+            }
             walk $child $path.$name [dict create {*}[join [lmap port $::ports($child) net $names {list $port $net}]]] $inside
             continue
         }
@@ -137,7 +140,13 @@ proc walk {cell path nets extracted} {
                 }
             }
         }
-        lappend ::devices [list $path.$name $type {*}$names]
+        # A device below an extracted cell is named CELL/INSTANCE from the
+        # schematic, not by a path that the extracted netlist lacks.
+        set label $path.$name
+        if {$extracted ne ""} {
+            set label "$::extracted_cell($extracted)/[string range $label [expr {[string length $extracted] + 1}] end]"
+        }
+        lappend ::devices [list $label $type {*}$names]
     }
 }
 
@@ -201,6 +210,7 @@ lappend lines "* [llength $devices] MOSFETs of $top as $instance, [dict size $ex
 lappend lines "* With gate_list set, saves the nets it needs. Otherwise sets gate_stress_v,"
 lappend lines "* the largest gate-to-channel voltage where the vector gate_mask of the"
 lappend lines "* current plot is 1, and gate_stress_device, the first device of the largest."
+lappend lines "* A device inside an extracted cell is named CELL/INSTANCE, from its schematic."
 lappend lines "if \$?gate_list"
 for {set index 0} {$index < [llength $saved]} {incr index 8} {
     lappend lines "  save [lrange $saved $index [expr {$index + 7}]]"

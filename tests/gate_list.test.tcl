@@ -83,6 +83,13 @@ check [expr {[generate $cases/gate_list_unknown.spice $scratch/unknown.inc] != 0
 check [expr {![file exists $scratch/unknown.inc]}] "unknown cell writes nothing"
 check [expr {[generate $cases/gate_list_small.spice $scratch/inner.inc --extracted gate_list_inner] != 0}] \
     "device on a net inside an extracted cell fails"
+# A device inside an extracted cell is labelled by its cell, not by a path
+# that the extracted netlist lacks; its nets are the cell's ports.
+set ported $scratch/ported.inc
+check [expr {[generate $cases/gate_list_ported.spice $ported --extracted gate_list_cell] == 0}] "extracted cell on its ports: generated"
+set text [read_text $ported]
+check [string match "*set gate_stress_device = gate_list_cell/xn\n*" $text] "extracted cell: device labelled by its cell"
+check [expr {![string match "*xdut.xin.xn*" $text]}] "extracted cell: no path inside the cell"
 set status [catch {exec tclsh scripts/gate_list.tcl --netlist $cases/gate_list_small.spice 2>@1}]
 check [expr {$status != 0}] "missing option fails"
 
