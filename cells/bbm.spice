@@ -248,9 +248,11 @@ xp2sb gp2_b nw_c com nw_c sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd
 * TG2's gate-to-drain capacitance pull the open throw's gp line with it:
 * with a 2 ns edge gp came 0.41 V below VDDIO (0.38 V with its coupling
 * capacitor on VDDIO), past the 0.4 V at which a switch counts as made, and
-* gn 0.95 V below VSS (change bench, ss_cold_5v5). A slow pull-up lets mid fall over several ns; the shunt's
-* on-resistance and its release are as before.
-xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=0.42 lp=2 $ 0.05 pF in about 10 ns at 3.3 V
+* gn 0.95 V below VSS (change bench, ss_cold_5v5). A pull-up of about a tenth of the
+* strength slows the make (edge estimated from the sizes, not measured); the
+* shunt's on-resistance and its release are as before, and the gap was then
+* 21.9 ns at ss_cold_5v5 and 13.3 ns at ff_cold_5v5.
+xsha make_san sh_a vddio vss joitap_bbm_inv wn=0.5 wp=0.42 lp=2 $ 0.05 pF in about 10 ns at 3.3 V, estimated from the sizes
 xshb make_sbn sh_b vddio vss joitap_bbm_inv wn=0.5 wp=0.42 lp=2 $ as xsha
 xshp make_spn sh_p vddio vss joitap_bbm_inv wn=0.84 wp=2 $ 0.1 pF in about 2 ns at 3.3 V
 

@@ -24,9 +24,9 @@ xdc nw_c nw_c top vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.121
 * top carries only junctions and gate loads; when vok falls and a well
 * jumps by volts, a bench with 20 us steps left it at 6.8 V, above every
 * well that feeds it, and with 2 us steps at 6.5 V (pdown bench,
-* ss_cold_5v5, VDDIO ramps of 10 ms). With 0.1 pF of its own it reads as
-* it should, and it holds the gate holds longer.
-xctop top vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, several times the node's own
+* ss_cold_5v5, VDDIO ramps of 10 ms). With 0.1 pF of its own it read no
+* higher than its wells in the clean-clone run.
+xctop top vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 0.1 pF, against the junctions and gate loads of the node (not extracted)
 
 * HOLD SIGNAL
 * hold is top while vok is low and VSS while it is high; with vok at VDDIO
@@ -37,7 +37,7 @@ xhp hold vok top top sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.12
 * to 0.5 V with the pad at 5.1 V (pdown bench, ss_cold_5v5), half-way to the
 * threshold of P1's gate driver, whose turning on would tie a well to VDDIO.
 * hold pulls vok down while it is low; vok's own driver overrides it easily.
-xvk vok hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long: 20 times weaker than vok's driver
+xvk vok hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long: by W/L about 20 times weaker than vok's driver
 
 * PFET GATE LINES AT THEIR WELLS
 xkpa gp_a nw_a vok joitap_keep_up

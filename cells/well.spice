@@ -38,11 +38,12 @@ xvok vok vddio vss joitap_vok
 * n-well (pdown bench, ss_cold_5v5). Each well has a second P2 (xp2b) whose
 * gate, vg2, is VDDIO while vok is high and a pfet threshold below VDDIO
 * while hold is high (vok low and some well up), or VSS with VDDIO absent.
-* A well that P1's junction holds at VDDIO less a diode drop stands 0.45 to
-* 0.6 V short of turning xp2b on, so no pin below VDDIO is fed from it.
+* By arithmetic, not a run of its own: a well that P1's junction holds at
+* VDDIO less a diode drop stands that drop, 0.45 to 0.6 V, short of turning
+* xp2b on, so no pin below VDDIO is fed from it.
 xg2s vg2 hold vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vg2 at VDDIO while hold is low
 xg2d vg2 vg2 vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode: vg2 a threshold below VDDIO while hold is high
-xg2n vg2 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: tens of nA through xg2d, only while vok is low
+xg2n vg2 hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, so its current through xg2d, which flows only while vok is low, stays small (not measured on its own)
 
 * WELLS
 * nw_c takes the pad's up-diode, so +100 uA in continuity flows through its
