@@ -22,7 +22,7 @@ let s_hgdown = (s_cont - (s_hold + s_hold1 - abs(s_hold - s_hold1)) / 2) * s_mas
 let drive_stress_v = max(vecmax(s_hgup), vecmax(s_hgdown))
 
 * P1 AND P2 OF NW_C
-let s_p1g = v({$dut}.xwell.xtie_c.p1g)
+let s_p1g = v({$dut}.xwell.p1g_c)
 let s_p1 = ((s_vio + s_well + abs(s_vio - s_well)) / 2 - s_p1g) * s_mask
 let s_p2 = ((s_com + s_well + abs(s_com - s_well)) / 2 - s_vio) * s_mask
 let drive_stress_v = max(drive_stress_v, max(vecmax(s_p1), vecmax(s_p2)))

@@ -65,7 +65,7 @@ save v(pad) v(vddio) v(vcore) v(in_a) v(in_b) i(vvddio) i(vrs_rep)
 + v(xdut.xana.gn_a) v(xdut.xana.gp_a) v(xdut.xana.gp2_a) v(xdut.xana.sh_a)
 + v(xdut.xana.gn_b) v(xdut.xana.gp_b) v(xdut.xana.gp2_b) v(xdut.xana.sh_b) v(xdut.xana.sh_p)
 + v(xdut.xana.xbbm.hold_g) v(xdut.xana.xbbm.hold_s) v(xdut.xana.xbbm.cont) v(xdut.xana.xbbm.cont_n)
-+ v(xdut.xana.nw_c) v(xdut.xana.vok) v(xdut.xana.xwell.xtie_c.p1g)
++ v(xdut.xana.nw_c) v(xdut.xana.vok) v(xdut.xana.xwell.p1g_c)
 + v(xdut.xana.xbbm.pu2_a) v(xdut.xana.xbbm.pu2_b) v(xdut.xana.xbbm.gpa_pre) v(xdut.xana.xbbm.gpb_pre)
 + v(xdut.xana.xbbm.xsgp2a.s) v(xdut.xana.xbbm.xsgp2b.s)
 + v(xdut.xana.xbbm.xp2fa.kick) v(xdut.xana.xbbm.xp2fb.kick) v(xdut.xana.xbbm.xp2fa.top) v(xdut.xana.xbbm.xp2fb.top)

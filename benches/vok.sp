@@ -23,7 +23,7 @@ rvcore vcore 0 1meg
 * rails makes the detector's own supply current visible.
 .include $ROOT/cells/well.spice
 vmeas vddio vddio_det 0
-xdet vok vddio_det 0 joitap_vok
+xdet vok vddio_det 0 bias joitap_vok
 
 * LOAD ON VOK
 * Ten 0.42/0.5 inverters powered from VDDIO (the decoder's gates on vok, the
@@ -49,6 +49,17 @@ xl9p ld9 vok vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=
 xl10n ld10 vok 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl10p ld10 vok vddio vddio sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cwire vok 0 10f
+
+* LOAD ON THE REFERENCE
+* The gates that the well block hangs on the reference's bias: three sinks
+* of each input's hand-over and the band followers' sink.
+xb1 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb3 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb4 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb5 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb6 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb7 0 bias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The 0.1 us step resolves vok's edge at the slow trips (0.2 us read 37 ns, 0.1 and
 * 0.02 us read 8.6 and 8.7 ns at tt).

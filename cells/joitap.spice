@@ -9,7 +9,7 @@ xbbm c0 c1 vcore vlow vok com gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_
 
 * WELLS AND POWER-DOWN HOLD
 xwell in_a in_b com nw_a nw_b nw_c vok hold vddio vss joitap_well
-xkeep vok hold gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss joitap_keep
+xkeep vok hold gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss vddio joitap_keep
 
 * SIGNAL PATH
 xcore in_a in_b pad com mid_a mid_b gn_a gp_a gp2_a sh_a gn_b gp_b gp2_b sh_b sh_p nw_a nw_b nw_c vss joitap_core

@@ -22,7 +22,7 @@ xn1 m g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42
 xn2 d g m b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xn1
 .ends joitap_vok_n40
 
-.subckt joitap_vok vok vddio vss
+.subckt joitap_vok vok vddio vss gn
 
 * vok is high once VDDIO carries a current I through a diode-connected pfet
 * and a diode-connected nfet in series (the stack), I being set by a

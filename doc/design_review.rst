@@ -374,3 +374,221 @@ was built.
        off and every shunt driver's last gate is held off, so the drivers
        agree with the keeper.
      - pdown bench, VDDIO falling from a closed throw
+
+Review of the power-down front end as built
+-------------------------------------------
+
+The wells, keeper, VDDIO-valid detector, the drivers' isolation and the pdown
+bench were read as built, and each case was settled with a short ngspice deck
+at one corner on unmodified copies of the cells (schematic, typical passives,
+no mismatch). The plan's own power-down cases (VDDIO at 0 V or open, VCORE at
+0 V or up, pins from 0 to 5.5 V, one pin high and another low) passed in such
+decks at tt, ss, ff, sf and fs, with at most 14 nA from any pin, 2 nA into
+VDDIO and 78 pA from VCORE while VDDIO was at 0 V, which closes X1 and X2.
+Five cases failed. The architecture was fixed for each, and no requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - VDDIO held partly up with vok low, PAD high and the inputs lower. The
+       well under PAD lifts the keeper's supply and hold to about 4 V, and
+       the hold-gated sink on vg2 (0.42/20) overpowers xg2s and the diode
+       xg2d, so vg2 falls to 0.22 V instead of a threshold below VDDIO. The
+       second P2 of each lower well then conducts, and VDDIO feeds the lower
+       inputs through P1's junction and channel. At tt with VDDIO at 2.0 V,
+       PAD at 5.3 V, IN_A at 1.0 V and IN_B at 0 V, 0.18 uA flowed into each
+       input and 1.9 uA from VDDIO (0.31 uA at ff, 125 C). A 5.5 V to 4.5 V
+       brown-out that trips vok put 3.0 uA into a held IN_B. The cell's
+       comment had ruled this out by arithmetic, and no pdown case held VDDIO
+       in that band.
+     - serious
+     - The pull-down of vg2 is a copy of the VDDIO-valid detector's
+       reference at I/2 (xg2r, on the detector's bias gn) behind a switch on
+       hold (xg2n), so vg2 goes no further below VDDIO than xg2d's threshold
+       at a few tens of nA. With VDDIO absent the reference is off.
+     - pdown_band deck (VDDIO held at 1.6, 2.0 and 2.4 V, PAD at 5.5 V,
+       inputs at 1 V and 0 V), rows pdown_band_input_current and
+       pdown_band_vddio_current; the brown-out case of the pdown_ramp deck
+   * - P2
+     - The 6.23 V of gate-to-channel voltage listed for the 1 us VDDIO ramps
+       at ff_hot_5v5 was one time point on P1's gate driver of nw_c (xgn)
+       just after VDDIO reached 5.5 V. Trapezoidal integration rang across
+       vok's 14 ns edge (vok at 5.70 V, P1's gate at -0.49 V). A 2 ns step
+       bound read 5.5001 V there, and gear at 50 ns read under 5.5 V over
+       the whole case.
+     - minor
+     - The ramps are integrated with gear.
+     - pdown_ramp deck, row pdown_ramp_gate_stress (missed, see below)
+   * - P3
+     - An input above a VDDIO that vok reads as valid. P1 tied the input's
+       well to VDDIO whenever vok was high while P2, its gate on VDDIO, tied
+       the same well to the pin. The pin then fed VDDIO through P2 and P1,
+       and TG1's drain junction was forward-biased. At tt with VDDIO at
+       2.8 V and IN_A at 5.3 V through 1 kohm, in park, 1.10 mA flowed from
+       IN_A, 0.74 mA of it into VDDIO. Every power-up of a chip whose
+       battery sense comes up first crosses this band for milliseconds. The
+       pdown bench masked the case as over-voltage, and its switch count at
+       ff_cold_5v5 was the tail of that mask.
+     - serious
+     - Each input well has a hand-over (joitap_handover, see Q1). P1 holds
+       the well at VDDIO only while vok is high and the pin is not above
+       VDDIO, and a pfet from the pin (P3) holds it above that, so the well
+       sits at the higher of VDDIO and the pin. nw_c keeps its tie to VDDIO
+       while vok is high, because continuity reads the up-diode into VDDIO.
+       No deck masks an input above VDDIO.
+     - pdown_over deck, rows pdown_over_input_current,
+       pdown_over_vddio_current and pdown_over_switches_on; pdown_ramp deck,
+       row pdown_ramp_open_input_current (IN_A at 5.3 V over 10 ms ramps)
+   * - P4
+     - The open/short test with every supply at 0 V and -100 uA forced out
+       of PAD. The pad sits 0.48 V below VSS, the mid nodes follow it to
+       -0.36 V, and TG1's nfet, its gate at 0 V, sees 0.36 V of drive. Each
+       input at 0 V gave 0.34 uA, and an input at 5.5 V gave 0.97 uA
+       (ff, 125 C).
+     - minor
+     - Measured and stated in the datasheet, and judged at 10 uA (Q4).
+     - pdown_short deck, row pdown_short_input_current
+   * - P5
+     - The same test with +100 uA forced into PAD and the inputs at 0 V.
+       The up-diode's well floats with the pad, so no diode reaches a rail.
+       At tt the pad climbed to 7.56 V and the forced current went into the
+       inputs, 50 uA each. Up to 7.0 V the inputs took under 3 nA. Most
+       production flows run this test first.
+     - serious
+     - No clamp fits (Q3). The datasheet gives the test's rule, PAD's
+       absolute maximum with VDDIO absent (6.0 V) and the mechanism near
+       7.5 V, from the pad-force sweep.
+     - pdown_short deck, forcing +100 uA with the tester clamped at 6.0 V,
+       rows pdown_short_input_current and pdown_short_gate_stress; the
+       pad-force sweep outside CI; the datasheet's section on the test
+
+The same reading found these cases sound. With VDDIO open, every pin at 5.5 V
+and k0 high at ff, 125 C, VDDIO rose to 1.3 mV, PAD drew 9.6 nA and the
+inputs 4.0 nA, and no device was half on. With the controller running
+(k0 at 1.98 V) and VDDIO at 0 V, VCORE drew 60 pA, gn_a sat at 0 V and gp_a
+at its well. Continuity at +100 uA, ss, -40 C and VDDIO 3.0 V, started from
+a latched guess, settled in the normal state with nw_c 16.8 mV above VDDIO.
+Continuity pad leakage at ff, 125 C and VDDIO 5.5 V read 6.46 to 8.85 nA. A
+5.5 V to 4.5 V brown-out in 100 ns tripped vok's fast path at 4.65 V and
+released throw A within 3 ns. Apart from vg2 and hold (P1), no keeper, tie
+or driver device joined two wells or two pins.
+
+Review of the revision for P1 to P5
+-----------------------------------
+
+The revision's plan was read against the built cells, limits and mode changes
+first, with four scratch decks of a few copied devices at tt and -40, 27 and
+125 C (the wells' junctions to substrate left out). Four cases failed. The
+architecture was fixed for each, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - P3's fix as first planned opened an input well's P1 once its pin
+       stood above VDDIO and left the well to P2. From VDDIO to VDDIO plus a
+       pfet threshold (0.75 V at 125 C, 1.0 V at -40 C) neither P2 conducts.
+       With P1 closed in that band, TG1's drain junction conducts: 0.16 uA
+       at VDDIO + 0.3 V, 1.2 uA at + 0.4 V, 7.5 uA at + 0.5 V and 109 uA at
+       + 0.7 V (125 C). With P1 open, the well hangs on that junction 0.68 V
+       below the pin, and TG1, its gate on the well, passes 3.1 to 12.2 uA
+       into its shunted mid node at -40 C. The switch-over has to lie
+       between VDDIO - 0.2 V and about VDDIO + 0.25 V, which no device
+       threshold sets.
+     - serious
+     - joitap_handover compares the pin with VDDIO in a subthreshold
+       common-gate pair (xsen against four copies of xref, biased from the
+       detector's reference). It trips 55 to 90 mV above VDDIO from -40 to
+       125 C (by arithmetic) and releases about 25 mV lower. Its logic runs
+       from the well, with a first inverter of l = 20. P1 and P3 hand over
+       make-before-break: P3 lets go only once P1's gate is low or vok is
+       low, and P1 lets go only once P3's gate is low. xclamp holds the
+       comparator's gate within a pfet threshold of VDDIO, and the leakage
+       of an off nfet (xleak) holds its output low with VDDIO absent and the
+       pin low.
+     - pdown_over deck, inputs swept from VDDIO - 0.4 V to 5.5 V and back at
+       VDDIO 3.0 and 4.5 V, with gear and 0.1 us steps, rows
+       pdown_over_handover_current and pdown_over_input_current; pdown_ramp
+       deck, row pdown_ramp_open_input_current (missed, see below)
+   * - Q2
+     - Once an input well follows its pin above a valid VDDIO, the keeper's
+       supply (top) follows the highest well less an nfet threshold, and the
+       hold inverter's pull-up, its gate on vok, conducts from it: input,
+       P2, well, top, xhp, xhn, VSS. With VDDIO at 3.0 V and the input at
+       5.5 V, top stood at 3.74 V and 0.34 uA flowed at 125 C. With VDDIO at
+       2.5 V and vok high, 1.64 uA flowed.
+     - serious
+     - The pull-up of hold is a latch in the top domain. vokt carries vok
+       into that domain and is set by xhs, an nfet from vok with its gate on
+       VDDIO. A low vok passes while VDDIO is up, and a high vok leaves xhs
+       off once vokt stands at top, so neither state draws static current.
+       Coupling capacitors on hold and vokt bring the latch up holding when
+       a pin rises with VDDIO absent.
+     - pdown_over deck, rows pdown_over_input_current and
+       pdown_over_vddio_current
+   * - Q3
+     - P5's clamp cannot be built. It would have to pass at most about 1 uA
+       at continuity's 6.43 V at 125 C, at least 100 uA by about 7.0 V, and
+       tens of pA at 5.3 V against a pad leakage margin of 0.06 nA. The
+       kit's diodes break down above 11.7 V and its 5 V FETs carry
+       bvs = 12.6 V, so the onset near 7.5 V is no modelled avalanche. A
+       stack of the pad's diode would need about 24 diodes and 22 V at
+       100 uA when cold.
+     - serious
+     - No clamp. The datasheet gives the test's rule and PAD's absolute
+       maximum with VDDIO absent, 6.0 V, backed by the pad-force sweep at
+       ff, 125 C and ss, -40 C, and names the mechanism from that sweep.
+     - pdown_short deck; pad-force sweep outside CI; the datasheet's
+       section on the test
+   * - Q4
+     - P4's 0.34 uA from each input, and the forced 100 uA itself, break
+       the power-down limits (0.1 uA an input, 1 uA into PAD) that a pdown
+       deck would apply.
+     - minor
+     - The open/short deck is judged as continuity is, at most 10 uA from
+       each input, and prints the down-diode reading (pad_v).
+     - pdown_short_input_current at 10 uA
+
+The same reading confirmed these points. P1 closed with its pin at up to
+VDDIO + 0.2 V draws 17 nA at 125 C, so the top of the signal range is safe
+with P1 closed. nw_c needs its tie to VDDIO, and the tie holds (0.928 V at
+100 uA and -40 C, as continuity's VDDIO + 0.93 V). The band rule for vg2 is
+consistent. With four throws no device ties two wells, since vg2 is a shared
+gate net and the keeper's diodes conduct one way. The gp sense nfet and TG1
+sit at the 5.5 V rating with a 5.5 V pin above VDDIO, so both belong in the
+gate-stress list.
+
+The signoff sim runs of the power-down decks at the five corners, made
+before the clean-clone run, leave these rows of the two reviews unmet:
+
+- pdown_ramp_open_input_current (Q1, P3) reads 511 uA at ff_cold_5v5 and
+  235 uA at ff_hot_5v5 against 10 uA, with IN_A at 5.3 V over the 10 ms
+  VDDIO ramps, and 6.13 uA at ss_cold_5v5. The first comes with VDDIO near
+  2.4 V on the way up, the second with VDDIO near 5.2 V on the way down
+  (from the time of each reading on the ramp). Neither is traced.
+- pdown_ramp_gate_stress (P2) reads 6.51 V at ss_cold_5v5, 6.28 V at
+  ff_hot_5v5 and 5.87 V at ff_cold_5v5 against 5.5 V. The largest figure no
+  longer sits on P1's gate driver but on the nfet of the shunt-sense NAND
+  xbla in the driver, on the 1 us ramps. It is not traced.
+- pdown_over_vddio_current (P3, Q2) reads 1.91 uA into VDDIO at 3.0 V at
+  ss_cold_3v0 and ss_cold_5v5 against 1 uA. It is not traced.
+- The pdown_ramp deck gives no figure at tt, because its 10 ms fall from
+  3.0 V with throw A closed stopped with a timestep too small at 2.4 ms.
+- The pdown_short deck (P4, P5, Q4) gives figures at ff_hot_5v5 alone. At
+  the other four corners its +100 uA case with both inputs at 0 V stopped
+  with a timestep too small 1 us into the force. Its gate row reads 6.01 V
+  at ff_hot_5v5 against 5.5 V, as a pad clamped at 6.0 V must.

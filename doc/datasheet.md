@@ -35,7 +35,7 @@ Errors are untrimmed.
 | VCORE | supply | | 1.62 to 1.98 V, the controller |
 | VSS | ground | | common ground and substrate |
 | PAD | analog | VDDIO | test pad, 10 pF and 10 Mohm of tester load assumed; its up-diode goes to nw_c, so it may be driven with VDDIO absent |
-| IN_A, IN_B | analog | VDDIO | internal nodes, 0.2 V to VDDIO - 0.2 V, source impedance 1 kohm assumed; each has a well of its own, so it may be live with VDDIO absent |
+| IN_A, IN_B | analog | VDDIO | internal nodes, 0.2 V to VDDIO - 0.2 V, source impedance 1 kohm assumed; each has a well of its own, so it may be live at up to 5.5 V with VDDIO absent, or above VDDIO while its throw is open |
 | CLK | input | VCORE | controller clock, 20 to 50 MHz; it may stop while a state is held |
 | RST_N | input | VCORE | asynchronous reset, active low, forces park |
 | KEY[3:0] | input | VCORE | unlock key, 4'hA |
@@ -95,34 +95,153 @@ once the pad has settled, and the state holds without it.
   No VCORE node reaches a source or drain in the VDDIO domain.
 - The VDDIO-valid detector asserts vok when VDDIO passes 2.35 to 2.58 V
   and releases it 0.12 to 0.21 V lower (vok bench, run R, 10 ms
-  ramps). While vok is low every make and shunt request is off, each of the
-  wells nw_a, nw_b and nw_c follows its own pin, and a keeper holds every
-  switch gate off at its well or at VSS.
-- With VDDIO absent (held at 0 V or open), PAD and the inputs may be driven
-  anywhere from 0 to 5.5 V, alone or together, with VCORE absent or up.
-  Over the five corners each pin then draws nanoamps once settled: PAD at
-  most 35 nA, each input at most 56 nA, 52 nA into a held VDDIO and 1.2 nA
-  from VCORE (all at ff_hot_5v5 or ff_cold_5v5; 12 to 15 nA at tt and the
-  slow corners), and no series switch passes its threshold (pdown bench,
-  run R). While VDDIO is only partly up and vok low, each well follows its
-  pin through a second P2 whose gate sits a threshold below VDDIO.
-- Ramping VDDIO up and down with a pin at the top of the signal range holds
-  that pin above a valid VDDIO for most of each ramp, which is over-voltage
-  (below). On the 10 ms ramps at ff_cold_5v5 TG1's pfet of throw A passed
-  its threshold once, and on the 1 us ramps at the 5.5 V corners devices of
-  the VDDIO domain saw up to 6.23 V gate to channel (rows pdown_switches_on
-  and pdown_gate_stress, listed in signoff/pending). With VDDIO absent and a
-  pin at 5.5 V, every gate held at VSS or VDDIO that faces the pin stands at
-  5.5 V: 5.5 V is the pins' absolute maximum in power-down.
-- On a VDDIO fall from 3.0 V in 10 ms with throw A closed on IN_A at 2.8 V,
-  vok falls at 2.14 to 2.46 V of VDDIO, every make is released with it, and
-  IN_A draws at most 9.8 uA after that while the pad discharges (pdown
-  bench, run R).
-- Park needs VDDIO: with VDDIO absent the shunts are off too, so the pad is
+  ramps). While vok is low every make and shunt request is off, and a
+  keeper holds every switch gate off at its well or at VSS.
+- PAD and the inputs may be driven anywhere from 0 to 5.5 V while VDDIO is
+  absent (held at 0 V or open), ramping or partly up, with VCORE absent or
+  up. An input may also stand above a valid VDDIO while its throw is open.
+  What each pin then draws is given under Power-down below.
+- Park needs VDDIO. With VDDIO absent the shunts are off too, so the pad is
   not shunted and follows whatever drives it.
-- A pin above a valid VDDIO is over-voltage and is not supported. While vok
-  is high each well sits at VDDIO, so such a pin forward-biases its pfet's
-  drain junction into its well and turns that pfet on.
+
+## Power-down
+
+Each pin has a well of its own. nw_c holds TG2's pfets, the gp2 drive and
+the pad's up-diode. P1 ties it to VDDIO while vok is high, because
+continuity reads the up-diode into VDDIO, and it follows COM while vok is
+low. Each input's well (nw_a, nw_b) sits at the higher of VDDIO and its
+pin:
+
+- While vok is high and the pin is not above VDDIO, P1 holds the well at
+  VDDIO, so on-resistance, thresholds and continuity are as with a well on
+  VDDIO.
+- Once the pin passes VDDIO by 50 to 100 mV, a comparator in the well
+  (joitap_handover) opens P1 and a weak pfet from the pin, P3, holds the
+  well at the pin. The trip is 55 mV at -40 C, 70 mV at 27 C and 90 mV at
+  125 C, with about 25 mV of hysteresis, by arithmetic from the sizes. No
+  run prints the trip itself.
+- P1 and P3 hand over make-before-break. During the overlap the pin's
+  excess over VDDIO drives a few uA through P3 and P1 into VDDIO.
+- While VDDIO is absent, or partly up with vok low, each well follows its
+  own pin through P2 (gate on VDDIO) and a second follower, whose gate sits
+  a pfet threshold below VDDIO while VDDIO is partly up and near VSS while
+  it is absent.
+
+A pad above a valid VDDIO conducts through its up-diode into VDDIO, as in
+continuity. That is over-voltage and is left to the tester. An input above
+VDDIO is tolerated only while its throw is open. With its throw closed an
+input must stay within the signal range, because the pad would otherwise
+stand above VDDIO as well.
+
+The table gives what each pin draws, as the largest reading over the five
+corners, from run P. The limits are those of the power-down rows: 1 uA into
+PAD, 0.1 uA from each input, 1 uA into VDDIO and 2 uA from VCORE, and
+10 uA from an input in the hand-over band and at any instant of a 10 ms
+VDDIO ramp.
+
+| Case | Conditions | PAD | Each input | Into VDDIO | VCORE | Deck |
+|---|---|---|---|---|---|---|
+| VDDIO absent, pins held | VDDIO at 0 V or open, VCORE at 0 V or up, each pin at 0 V, 5.5 V or open, end of the hold | 21.8 nA (ff_hot_5v5) | 13.4 nA (ff_hot_5v5) | 4.6 nA (ff_hot_5v5) | 0.11 nA (ff_hot_5v5) | pdown_held |
+| VDDIO absent, pins swept | same supplies, pins swept from 0 to 5.5 V in 2 ms, alone, together or against the others at 0 V or open, largest over the sweep | 28.9 nA (ff_hot_5v5) | 34.7 nA (ff_hot_5v5) | 22.8 nA (ff_hot_5v5) | 1.1 nA (ff_hot_5v5) | pdown_sweep, four corners |
+| VDDIO partly up | VDDIO held at 1.6, 2.0 or 2.4 V with vok low, VCORE up, PAD at 5.5 V, one input at 1 V and the other at 0 V, end of a 300 us hold | 15.2 nA (ff_hot_5v5) | 6.1 nA (ff_hot_5v5) | none fed | 0.08 nA (ff_hot_5v5) | pdown_band |
+| Input above a valid VDDIO | VDDIO held at 3.0 or 4.5 V, park, input 1 V or more above VDDIO up to 5.5 V, swept at 2 V/ms and held | | 38 nA (ff_hot_5v5) | 1.91 uA (ss_cold_3v0, ss_cold_5v5), missed | | pdown_over |
+| Hand-over band | same, input between VDDIO - 0.4 V and VDDIO + 1 V, swept up and down | | 5.63 uA (ff_cold_5v5) | as above | | pdown_over |
+| VDDIO ramps of 10 ms | VDDIO from 0 V to the corner's value and back, VCORE up, park, IN_A at VDDIO - 0.2 V or at 5.3 V | | 511 uA (ff_cold_5v5), missed | | | pdown_ramp, four corners |
+
+- No series switch passed its threshold at any instant of any case that
+  ran.
+- An open VDDIO rose to at most 0.51 V while every pin rose to 5.5 V
+  together (ff_cold_5v5, pdown_held) and then settled to microvolts.
+- With VDDIO absent, a pin at 5.5 V stands across every gate held at VSS
+  or VDDIO that faces it, so 5.5 V is the pins' absolute maximum in
+  power-down. The held and band decks read 5.50 V at most, and the sweep
+  deck 5.5001 to 5.5002 V, which misses row pdown_sweep_gate_stress by
+  0.2 mV.
+- VDDIO held at 2.4 V was already above vok's trip at tt, ff_cold_5v5 and
+  ff_hot_5v5, so there the pad at 5.5 V conducted into VDDIO through its
+  up-diode (about 2 mA through the 1 kohm source). The band deck prints
+  that case and leaves it out of its pad and VDDIO figures.
+- Into VDDIO, an input above a valid VDDIO fed up to 1.91 uA at
+  ss_cold_3v0 and ss_cold_5v5 with VDDIO at 3.0 V, 0.82 uA at ff_cold_5v5
+  and 0.12 uA at tt, against 1 uA (row pdown_over_vddio_current, not
+  traced).
+- On the 10 ms ramps with IN_A at 5.3 V the open throws drew up to 511 uA
+  at ff_cold_5v5 with VDDIO near 2.4 V on the way up, 235 uA at ff_hot_5v5
+  with VDDIO near 5.2 V on the way down, and 6.13 uA at ss_cold_5v5,
+  against 10 uA (row pdown_ramp_open_input_current, not traced). At
+  ss_cold_3v0, with IN_A at 2.8 V and 5.3 V, they drew at most 0.46 uA. The
+  deck gave no figure at tt, where its fall from 3.0 V stopped with a
+  timestep too small. Its other cases there read up to 1.50 uA with IN_A at
+  3.1 V and 0.24 uA with IN_A at 5.3 V.
+- With PAD held at VDDIO - 0.2 V over the same ramps, the pad stands above
+  a valid VDDIO on the way down. The inputs then took up to 211 uA near
+  vok's fall at ff_cold_5v5 (23 uA at tt), a case that the ramp deck prints
+  and keeps out of its row.
+- On a VDDIO fall from 3.0 V in 10 ms with throw A closed on IN_A at 2.8 V,
+  vok fell with VDDIO at 2.14 V (ff_hot_5v5) to 2.46 V (ss_cold_3v0) and
+  every make was released with it. IN_B drew at most 0.4 nA at the end.
+  This case did not run to its end at tt.
+- A VDDIO drop from 5.5 V to 4.5 V in 100 ns with throw A closed on IN_A
+  at 5.3 V brought vok down with VDDIO at 4.50 to 4.93 V and back about
+  1.0 to 1.6 us later. IN_B drew at most 1.3 nA at the end.
+- Over the 1 us VDDIO ramps the largest gate-to-channel voltage is 6.51 V
+  at ss_cold_5v5, 6.28 V at ff_hot_5v5 and 5.87 V at ff_cold_5v5, on the
+  nfet of the shunt-sense NAND xbla in the break-before-make driver,
+  against 5.5 V (row pdown_ramp_gate_stress, not traced). It reads
+  5.5003 V at ss_cold_3v0.
+- At ff_hot_5v5 the operating point of the held case with PAD at 0 V, one
+  input at 5.5 V, the other open and VDDIO held at 0 V settled in a state
+  with 139 uA from the input into PAD. The transient from 0 V reads 13 nA
+  there and stands for the case. That second state is not traced.
+
+## Open/short test with every supply at 0 V
+
+With every supply at 0 V, PAD has its down-diode to VSS but no diode to a
+rail above it, because its up-diode goes to nw_c, which floats with the
+pad. The tester's open/short test must follow this rule:
+
+- Force -100 uA out of PAD. The pad then reads the down-diode, as in the
+  table below. The mid nodes follow the pad below VSS and give TG1's nfet
+  some gate drive, so each input carries up to 0.99 uA (ff_hot_5v5, inputs
+  at 5.5 V), against the 10 uA that continuity allows.
+- Force +100 uA only with the tester's clamp at 6.0 V or less. The forced
+  current finds no diode, so the pad stands at the clamp and the reading
+  tells nothing about the pin. With the clamp at 6.0 V the inputs carried
+  at most 0.115 uA (ff_cold_5v5, inputs at 5.5 V).
+
+| Corner | PAD at -100 uA, inputs at 0 V | PAD at -100 uA, inputs at 5.5 V | Largest input current |
+|---|---|---|---|
+| tt | -0.649 V | -0.644 V | 0.28 uA |
+| ss_cold_3v0, ss_cold_5v5 | -0.745 V | -0.735 V | 0.022 uA |
+| ff_cold_5v5 | -0.736 V | -0.716 V | 0.097 uA |
+| ff_hot_5v5 | -0.476 V | -0.476 V | 0.99 uA |
+
+The readings are from the pdown_short deck in run P. Its figure pad_v (the
+lower reading) came out at ff_hot_5v5 only, as -0.476 V. At the other
+corners the deck's +100 uA case with both inputs at 0 V stopped with a
+timestep too small 1 us into the force, which voids the deck's figures, and
+the table gives its case lines.
+
+PAD's absolute maximum with VDDIO absent is 6.0 V. The pad-force sweep
+(outside CI, on the cells before the input wells' hand-over) forces +100 uA
+with a compliance that rises towards 8 V. The highest PAD
+level at which every input still takes leakage only is 6.6 V at ff, 125 C
+(14 nA) and at ss, -40 C (1.5 nA), in 0.1 V steps. Above it TG2's pfet turns
+on in a regenerative loop. Its gate gp2 is held at nw_c, which follows COM
+only through long weak P2 devices, and impact ionisation of 17 to 33 uA per
+throw pulls nw_c and gp2 0.45 to 0.83 V below COM, which turns TG2 on
+harder. The current then runs from COM through TG2 and mid into each input
+through a forward-biased junction, about 50 uA each. No modelled junction
+breakdown is involved. Once in that state, with 100 uA forced, the pad holds
+at 6.73 V at ff, 125 C and 6.32 V at ss, -40 C. At tt a transient sweep
+stops at 7.62 V, and the latched state holds the pad at 6.06 V.
+
+A pad clamped at 6.0 V puts 6.0 V across the gates held at VSS that face
+nw_c. The pdown_short deck reads 6.01 to 6.03 V there (P1's gate driver of
+nw_c), against the 5.5 V gate rating of the 5 V devices, so its row
+pdown_short_gate_stress is missed by construction. The 6.0 V is a stress
+limit for the duration of the test, not an operating level. In operation
+PAD stays within 0 to 5.5 V whether VDDIO is up or not.
 
 ## Electrical characteristics
 
@@ -162,20 +281,19 @@ leakage, and over 8 mismatch samples where stated.
 | vok hysteresis | rising less falling trip | 124 | 124 to 208 | 100 to 400 | mV | schematic |
 | vok glitches and extra edges | VDDIO ramps of 1 us, 20 us, 10 ms | 0 | 0 | 0 | | schematic |
 | VDDIO-valid detector current | VDDIO held, settled | 206 | 88 to 206 | at most 600 | nA | schematic |
-| Power-down current into PAD | VDDIO at 0 V or open, every pin 0 to 5.5 V | 35 | 11 to 35 | at most 1000 | nA | extracted |
-| Power-down current from each input | same cases | 56 | 13 to 56 | at most 100 | nA | extracted |
-| Power-down current into a held VDDIO | same cases | 52 | 2.3 to 52 | at most 1000 | nA | extracted |
-| Power-down current from VCORE | VCORE up, VDDIO at 0 V | 0.6 | 0.1 to 0.6 | at most 2000 | nA | extracted |
-| Series switches past threshold in power-down | any instant, VDDIO absent, ramping or falling | 1 (ff_cold_5v5) | 0 to 1 | 0 (missed) | | extracted |
-| Gate to channel in power-down | every device, pdown bench | 6.23 | 5.50 to 6.23 | at most 5.5 (missed) | V | extracted |
 | Model error, mid-scale on-resistance | against the extracted core | 3.41 | 1.28 to 3.41 | at most 10 | % | model |
 | Controller checks, unknown outputs, both-on traces | bench, reset test, proof | 0, 0, 0 | | 0 | | RTL |
 | Controller setup and hold slack | routed, slow and fast, 5 % derate, 50 MHz | 13.30 and 0.094 | | at least 0 | ns | routed |
 | Controller routing violations | router and antenna | 0 | | 0 | | routed |
 
-The gate-to-channel rows are not met at the 5.5 V corners, nor is the
-power-down switch count at ff_cold_5v5 (see Power sequence): doc/stress.md
-gives the stress figures by corner, doc/attempts/ what was tried.
+The gate-to-channel row of the changes and continuity is not met at the
+5.5 V corners. The electrical stress report gives the stress figures by
+corner, and the notes of attempts give what was tried. The power-down rows of
+run R came from the single pdown bench, before the input wells' hand-over,
+and are replaced by the figures of run P under Power-down. The static current
+is also from run R. Each input's hand-over adds a copy of half the
+VDDIO-valid detector's reference current (I/2) drawn from VDDIO, which no run
+has measured yet.
 
 ## Test engineer's figures
 
@@ -240,8 +358,9 @@ forced +100 uA in continuity still reads a diode drop above VDDIO and lifts
 nw_c by at most 20 mV (row continuity_well_lift). A diode_pw2nd_05v5 of
 4 um x 25 um from VSS and a grounded-gate nfet (20 um x 2 um) sit between
 the pad and VSS, behind R_series from the throws (two res_high_po legs of
-5.73 um x 5.8 um in parallel, 200 ohm). No ESD rating is simulated or
-claimed.
+5.73 um x 5.8 um in parallel, 200 ohm). With VDDIO absent the up-diode
+follows the pad, so the pad has no diode to a rail above it (see the
+open/short test). No ESD rating is simulated or claimed.
 
 ## How the figures were made
 
@@ -251,7 +370,7 @@ claimed.
   listed in signoff/pending), its faults check failed on two planted faults
   (see the README), and signoff/core.toml ended in SIGNOFF PASS. The
   electrical table is from its spec/table.md, the power sequence's
-  figures from its pdown and startup bench logs.
+  figures from its startup and vok bench logs.
 - Run S is `bash .ci/run` on a clean clone of commit be5d7ca, on this 8-core
   machine, started 2026-12-24 08:29 UTC, 33 min 53 s of wall time. It ended in
   SIGNOFF OPEN for signoff/joitap.toml (every miss listed in signoff/pending)
@@ -261,6 +380,20 @@ claimed.
   run S: the on-resistance and frequency curves from the model with the
   parameters that run S's model bench fitted (`make model-records`), the
   change from run S's change bench at tt.
+- Run P is the `signoff sim` runs of the six power-down decks (pdown_held,
+  pdown_sweep, pdown_ramp, pdown_band, pdown_over and pdown_short) at the
+  five corners, one run for each deck and corner, on the cells described
+  here and before their clean-clone run. joitap_core is extracted, and the
+  shifters, driver, wells, keeper and ESD cell are schematic. It is not a
+  sign-off. Three decks stopped in one case with a timestep too small and
+  printed no figures: pdown_sweep at ff_cold_5v5 (the pad sweep with both
+  inputs at 0 V, near 4.8 V), pdown_ramp at tt (the fall from 3.0 V) and
+  pdown_short at tt, ss_cold_3v0, ss_cold_5v5 and ff_cold_5v5 (+100 uA with
+  both inputs at 0 V). Readings quoted for those corners come from the
+  decks' case lines.
+- The pad-force sweep is `make pad-force`, outside CI, at ff_hot_5v5 and
+  ss_cold_3v0, with a transient sweep at tt. It ran on the cells before the
+  input wells' hand-over, which differ from these only there.
 - The edge counts of the entry sequence are from an Icarus simulation of the
   RTL, not from a sign-off run.
 

@@ -336,3 +336,120 @@ and 6.5 V with 2 us steps, above every well that feeds it, while the same
 circuit read 3.6 V with other steps (pdown bench, ss_cold_5v5, VDDIO ramps
 of 10 ms). top now has 0.1 pF of its own, and the 10 ms ramps and the fall
 take steps of at most 2 us.
+
+## vg2 pulled to 0.22 V while VDDIO was partly up
+
+The second follower of each well, xp2b, has its gate on vg2, which must sit a
+pfet threshold below VDDIO while vok is low and VDDIO is up. Its pull-down was
+a 0.42/20 nfet with its gate on hold. With VDDIO at 2.0 V and PAD at 5.3 V,
+the well under PAD lifted the keeper's supply and hold to about 4 V, and that
+nfet then overpowered xg2s and the diode xg2d and pulled vg2 to 0.22 V. The
+lower wells' xp2b turned on, and VDDIO fed the lower inputs through P1's
+junction and channel, 0.18 uA into each input and 1.9 uA from VDDIO at tt with
+IN_A at 1.0 V and IN_B at 0 V (single-corner check deck of the design review).
+The cell's comment had argued by arithmetic that no lower pin could be fed.
+The pull-down is now a copy of the VDDIO-valid detector's reference at I/2
+behind a switch on hold, so it cannot take vg2 further down than xg2d's
+threshold at a few tens of nA. The same case then read 0.8 nA into each input
+(scratch run, tt, typical passives, not in CI), and the pdown_band deck reads
+at most 6.1 nA from an input at ff_hot_5v5 (signoff sim runs of the power-down
+decks at the five corners).
+
+## An input above a valid VDDIO fed VDDIO
+
+While vok was high, P1 tied each input well to VDDIO, and P2, whose gate is on
+VDDIO, tied the same well to its pin once the pin stood a threshold above
+VDDIO. An input above VDDIO then fed VDDIO through P2 and P1 and
+forward-biased TG1's drain junction. At tt with VDDIO at 2.8 V and IN_A at
+5.3 V through 1 kohm, 1.10 mA flowed from IN_A, 0.74 mA of it into VDDIO
+(check deck of the design review). A chip whose battery sense comes up first
+crosses this band at every power-up. The pdown bench had masked the case as
+over-voltage. Opening P1 at a bare threshold would have left a band of 0.75 to
+1.0 V above VDDIO where neither P1 nor P2 held the well. Each input well now
+has a hand-over (joitap_handover), in which a comparator of pin against VDDIO
+hands the well from P1 to a weak pfet from the pin (P3) once the pin passes
+VDDIO by 50 to 100 mV. Once the well followed its pin, the keeper's hold
+pull-up, its gate on vok, drew 0.34 uA from a 5.5 V input at 125 C, so that
+pull-up is now a latch in the keeper's supply domain. The held case then read
+19 nA from IN_A, and 35 nA at ff, 125 C with VDDIO at 3.0 V and IN_A at 5.5 V
+(scratch runs). In the signoff sim runs of the power-down decks at the five
+corners, the pdown_over deck reads at most 38 nA from an input 1 V or more
+above VDDIO (ff_hot_5v5). The 10 ms VDDIO ramps of the pdown_ramp deck with
+IN_A at 5.3 V still draw up to 511 uA at ff_cold_5v5 and 235 uA at ff_hot_5v5,
+against 10 uA, which is not traced yet.
+
+## The unpowered open/short test finds no diode for +100 uA
+
+With every supply at 0 V, the pad's up-diode goes to nw_c, which follows COM,
+so a forced +100 uA finds no diode to a rail. The pad climbed to 7.56 V at tt
+and the current went into the inputs, about 50 uA each (check deck of the
+design review). The pad-force sweep (on the cells before the input wells'
+hand-over) names the mechanism. Above 6.6 V at ff, 125 C and at ss, -40 C,
+TG2's pfet turns on. Its gate gp2 is held at nw_c, which follows COM only
+through long weak P2 devices, and impact ionisation in TG2 pulls nw_c and gp2
+below COM, which turns it on harder. The current runs from COM through TG2 and
+mid into each input through a forward-biased junction, and no modelled
+junction breakdown is involved. No clamp fits between continuity's highest
+level and 7 V within the pad's leakage budget, so none was built. The
+datasheet gives the rule for the test and PAD's absolute maximum with VDDIO
+absent, 6.0 V, and the pdown_short deck forces +100 uA with the tester clamped
+there.
+
+## The hand-over's comparator output hung at mid-rail with VDDIO absent
+
+The first hand-over drew 4.7 uA from a 5.5 V input with VDDIO at 0 V (scratch
+run, tt, typical passives, not in CI). The junctions on the comparator's gate
+g lifted it with the well and turned xsen off, and its output d, left to
+leakage, decayed through mid-rail for milliseconds while the first inverter
+conducted. A pfet (xclamp) now holds g within a pfet threshold of VDDIO, so
+with VDDIO absent xsen follows the pin and the well follows it through P3. An
+off nfet's leakage (xleak) holds d low when the pin is low as well.
+
+## The hand-over's first inverter sank the well
+
+The comparator moves d with a few nA, so d lingers between the rails for
+microseconds. With the first inverter at l = 4, its crossing current, drawn
+from the pin through P3, sank the well 0.3 V below the pin, and TG1's drain
+junction carried 7 uA at the hand-over (scratch run, tt, VDDIO 4.5 V). The
+inverter is now l = 20, about 1 uA at mid-rail.
+
+## A gap in the hand-over let the well drop
+
+P1 first let go before P3 took over. In that gap the gate drivers pulled the
+well 0.6 V below the pin, and 30 uA flowed from the pin at ff_hot_5v5 with
+VDDIO at 4.5 V (scratch run, 20 ns steps). A first make-before-break made
+each gate wait for the other's, and the power-down decks then stopped with
+a timestep too small at several corners. The order now comes from delay: a
+second signal, over2, follows the comparator's output two long inverters
+later, P3 is on while either is high and P1 is off only while both are.
+The largest reading was then at the trip back to VDDIO, where the well
+still sagged 0.55 to 0.6 V below VDDIO for some ns, with 7.8 uA from the
+pin at tt and 35 uA at ff_hot_5v5 (VDDIO 4.5 V, scratch runs with 20 ns
+steps). The cause was the crossing current of the well's logic, whose
+inputs move slowly, drawn through P3. With every gate after the first
+inverter at l = 8, the same runs read 5.1 uA at tt and 4.1 uA at
+ff_hot_5v5 (1.8 uA at ff_hot_5v5 with VDDIO at 3.0 V), and the well stays
+within 0.43 V of VDDIO.
+
+## P1's gate pulled up the wrong way
+
+In the delay-ordered hand-over, P1's series pull-ups first had their gates
+on over and over2 instead of their complements, so with the pin in the
+signal range they fought the pull-down and held P1's gate at 1.49 V. The
+whole mux bench read 8.28 uA of static current at tt against 2 uA (a
+signoff sim run of the mux bench); the cause was a static 4 uA through
+each hand-over. With the gates on over_n and over_n2 the same scratch
+circuit draws 0.38 uA from VDDIO at tt.
+
+## A capacitor on the input well stopped the transients
+
+A 0.5 pF MIM capacitor on the input well, meant to hold it through the
+hand-over, made the held power-down transients stop with a timestep too small
+(scratch runs). It was dropped.
+
+## The over-voltage deck read the hand-over with coarse steps
+
+With 10 us trapezoidal steps across the hand-over, the pdown_over deck read
+90 uA from the input where 0.2 us steps with gear read 2.8 uA (ff_hot_5v5,
+VDDIO 4.5 V, scratch runs). The comparator switches within a few ns, far
+inside one such step. The deck now runs gear with steps of at most 0.2 us.
