@@ -572,23 +572,24 @@ gate net and the keeper's diodes conduct one way. The gp sense nfet and TG1
 sit at the 5.5 V rating with a 5.5 V pin above VDDIO, so both belong in the
 gate-stress list.
 
-The signoff sim runs of the power-down decks at the five corners, made
-before the clean-clone run, leave these rows of the two reviews unmet:
+The clean-clone run of commit 318093d leaves these rows of the two
+reviews unmet, each listed in signoff/pending:
 
-- pdown_ramp_open_input_current (Q1, P3) reads 511 uA at ff_cold_5v5 and
-  235 uA at ff_hot_5v5 against 10 uA, with IN_A at 5.3 V over the 10 ms
-  VDDIO ramps, and 6.13 uA at ss_cold_5v5. The first comes with VDDIO near
-  2.4 V on the way up, the second with VDDIO near 5.2 V on the way down
-  (from the time of each reading on the ramp). Neither is traced.
-- pdown_ramp_gate_stress (P2) reads 6.51 V at ss_cold_5v5, 6.28 V at
-  ff_hot_5v5 and 5.87 V at ff_cold_5v5 against 5.5 V. The largest figure no
-  longer sits on P1's gate driver but on the nfet of the shunt-sense NAND
-  xbla in the driver, on the 1 us ramps. It is not traced.
-- pdown_over_vddio_current (P3, Q2) reads 1.91 uA into VDDIO at 3.0 V at
-  ss_cold_3v0 and ss_cold_5v5 against 1 uA. It is not traced.
-- The pdown_ramp deck gives no figure at tt, because its 10 ms fall from
-  3.0 V with throw A closed stopped with a timestep too small at 2.4 ms.
-- The pdown_short deck (P4, P5, Q4) gives figures at ff_hot_5v5 alone. At
-  the other four corners its +100 uA case with both inputs at 0 V stopped
-  with a timestep too small 1 us into the force. Its gate row reads 6.01 V
-  at ff_hot_5v5 against 5.5 V, as a pad clamped at 6.0 V must.
+- pdown_over_handover_current (Q1) reads 26.5 uA at tt and 10.3 uA at
+  ff_hot_5v5 against 10 uA, where the well is handed back from the pin to
+  VDDIO at 4.5 V, on 0.2 us steps. Scratch runs of the same crossing with
+  20 ns steps read 5.1 and 4.1 uA, so the step bound sets part of it.
+- pdown_ramp_open_input_current (Q1, P3) reads 0.79 uA at tt and 253 uA at
+  ff_hot_5v5 with IN_A at 5.3 V over the 10 ms VDDIO ramps, as vok rises
+  and the mid shunts ground their floating p-wells, whose junction to the
+  deep n-well pulls the input's well. The ramp deck stopped with a
+  timestep too small at ss_cold_3v0, ss_cold_5v5 and ff_cold_5v5.
+- pdown_ramp_gate_stress (P2) reads 6.32 V at ff_hot_5v5 and 5.54 V at tt,
+  on driver nodes kicked above VDDIO as vok rises on the 1 us ramps.
+- pdown_short_gate_stress (P5, Q3) reads 6.00 to 6.02 V, as a pad clamped
+  at 6.0 V must.
+- pdown_sweep rows give no figure at ff_cold_5v5, where the pad sweeps
+  stopped with a timestep too small, and its gate row reads 5.5008 to
+  5.5014 V at the other corners but tt.
+- pdown_held_switches_on reads 2 at ff_cold_5v5, TG2's pfets for an
+  instant while every pin rises to 5.5 V together with VDDIO open.

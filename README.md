@@ -40,6 +40,17 @@ The p-well diodes and the vertical NPN of each n+ drain in an isolated p-well
 are not extracted, so they sit in the top cell on the core's ports com,
 mid_a and mid_b.
 
+The pad front end tolerates a missing or ramping VDDIO. Each input has an
+n-well of its own (nw_a, nw_b), and COM and the pad share nw_c. A VDDIO-valid
+detector (vok) gates every make and shunt request, and a keeper powered from
+the highest well holds every switch gate off while vok is low. Each input's
+well sits at the higher of VDDIO and its pin: a subthreshold comparator of
+pin against VDDIO (joitap_handover) hands the well from its VDDIO tie (P1) to
+a weak pfet from the pin (P3) once the pin passes VDDIO by 55 to 90 mV, make
+before break, so an input may stand above VDDIO, or be live with VDDIO
+absent, with its throw open and draw only nanoamps. nw_c stays on VDDIO
+while vok is high, because continuity reads the pad's up-diode into VDDIO.
+
 ## States
 
 | code | state | throw A | throw B | mid shunts | pad shunt |
@@ -158,20 +169,34 @@ it.
   for a few nanoseconds (row gate_channel_stress, listed in signoff/pending,
   with three attempts in doc/attempts/). The mend planned with the four
   throws switches the COM-to-gp2 coupling in only in continuity.
-- A pin above a valid VDDIO is over-voltage, which the specification does
-  not ask for. While vok is high each well sits at VDDIO, so such a pin
-  forward-biases its pfet's drain junction and turns that pfet on.
-- With VDDIO absent every pin draws nanoamps at every corner and no series
-  switch turns on, but the pdown bench's gate-to-channel row is missed: a pin
-  at 5.5 V stands across every gate held at VSS or VDDIO that faces it, so
-  those devices sit at the 5.5 V limit, and the 1 us VDDIO ramps at the
-  5.5 V corners reach 5.65 to 6.23 V on devices of the VDDIO domain, not
-  yet traced. On the 10 ms ramps at ff_cold_5v5, which hold IN_A above a
-  valid VDDIO, TG1's pfet of throw A passes its threshold once (rows
-  pdown_gate_stress and pdown_switches_on, signoff/pending,
-  doc/attempts/pdown_gate_stress.md).
-- The pdown bench reads the wells, keeper and detectors as schematic; the
-  layout of P1, P2, the keeper and the VDDIO-valid detector is not drawn.
+- An input may stand above VDDIO, or be live with VDDIO absent or partly
+  up, with its throw open, and then draws tens of nanoamps at most once
+  settled. Where the comparator hands the well back from the pin to VDDIO
+  at 4.5 V the input draws up to 26.5 uA at tt on the over-voltage deck's
+  0.2 us steps (5.1 uA in a scratch run with 20 ns steps), and as vok
+  rises on a 10 ms VDDIO ramp with an input at 5.3 V the mid shunts ground
+  their floating p-wells and the input supplies a few hundred fC within
+  tens of ns (253 uA on the ramp deck's 2 us steps at ff_hot_5v5, 29 uA
+  in a scratch run with 100 ns steps at ff_cold_5v5). Both rows are listed
+  in signoff/pending. A pad above a valid VDDIO conducts into VDDIO through
+  its up-diode, as in continuity, and is left to the tester.
+- With VDDIO absent a pin at 5.5 V stands across every gate held at VSS
+  that faces it, so those devices sit at the 5.5 V rating, and the wells
+  settling after a sweep lift a pin a fraction of a millivolt above its
+  source (5.5008 to 5.5014 V). On the 1 us VDDIO ramps driver nodes are
+  kicked above VDDIO for about 0.5 ns as vok rises (6.32 V at ff_hot_5v5).
+  Both rows are listed.
+- The tester's open/short test with every supply at 0 V finds no diode for
+  +100 uA, so the tester must clamp the pad at its absolute maximum with
+  VDDIO absent, 6.0 V (datasheet). At that clamp the gates that face the
+  pad stand 6.0 V from their channels, above their 5.5 V rating, which is a
+  stress for the duration of the test.
+- The power-down decks stop with a timestep too small in some cases at
+  some corners (the pad sweeps at ff_cold_5v5, the VDDIO ramps and fall at
+  ss_cold_3v0, ss_cold_5v5 and ff_cold_5v5), so their rows are listed as
+  not measured there.
+- The power-down decks read the wells, keeper, hand-over and detectors as
+  schematic; their layout is not drawn.
 
 The lateral PNP at TG2's p+ in continuity, listed here before, was checked
 and refuted in the review of version 1 as built (doc/design_review.rst): the
@@ -210,7 +235,7 @@ Records too long for CI are make targets, run by hand:
 
 | folder | content |
 |---|---|
-| cells/ | one block a file, hand-written SPICE |
+| cells/ | one block a file, hand-written SPICE (joitap_handover, the input wells' hand-over, is included by the well block) |
 | layout/ | the Magic script that draws joitap_core |
 | rtl/ | the controller, SystemVerilog |
 | models/ | the Verilog-A model of the core |

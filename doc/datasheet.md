@@ -134,65 +134,63 @@ input must stay within the signal range, because the pad would otherwise
 stand above VDDIO as well.
 
 The table gives what each pin draws, as the largest reading over the five
-corners, from run P. The limits are those of the power-down rows: 1 uA into
+corners, from run C. The limits are those of the power-down rows: 1 uA into
 PAD, 0.1 uA from each input, 1 uA into VDDIO and 2 uA from VCORE, and
 10 uA from an input in the hand-over band and at any instant of a 10 ms
 VDDIO ramp.
 
 | Case | Conditions | PAD | Each input | Into VDDIO | VCORE | Deck |
 |---|---|---|---|---|---|---|
-| VDDIO absent, pins held | VDDIO at 0 V or open, VCORE at 0 V or up, each pin at 0 V, 5.5 V or open, end of the hold | 21.8 nA (ff_hot_5v5) | 13.4 nA (ff_hot_5v5) | 4.6 nA (ff_hot_5v5) | 0.11 nA (ff_hot_5v5) | pdown_held |
-| VDDIO absent, pins swept | same supplies, pins swept from 0 to 5.5 V in 2 ms, alone, together or against the others at 0 V or open, largest over the sweep | 28.9 nA (ff_hot_5v5) | 34.7 nA (ff_hot_5v5) | 22.8 nA (ff_hot_5v5) | 1.1 nA (ff_hot_5v5) | pdown_sweep, four corners |
-| VDDIO partly up | VDDIO held at 1.6, 2.0 or 2.4 V with vok low, VCORE up, PAD at 5.5 V, one input at 1 V and the other at 0 V, end of a 300 us hold | 15.2 nA (ff_hot_5v5) | 6.1 nA (ff_hot_5v5) | none fed | 0.08 nA (ff_hot_5v5) | pdown_band |
-| Input above a valid VDDIO | VDDIO held at 3.0 or 4.5 V, park, input 1 V or more above VDDIO up to 5.5 V, swept at 2 V/ms and held | | 38 nA (ff_hot_5v5) | 1.91 uA (ss_cold_3v0, ss_cold_5v5), missed | | pdown_over |
-| Hand-over band | same, input between VDDIO - 0.4 V and VDDIO + 1 V, swept up and down | | 5.63 uA (ff_cold_5v5) | as above | | pdown_over |
-| VDDIO ramps of 10 ms | VDDIO from 0 V to the corner's value and back, VCORE up, park, IN_A at VDDIO - 0.2 V or at 5.3 V | | 511 uA (ff_cold_5v5), missed | | | pdown_ramp, four corners |
+| VDDIO absent, pins held | VDDIO at 0 V or open, VCORE at 0 V or up, each pin at 0 V, 5.5 V or open, end of the hold | 23.4 nA (ff_hot_5v5) | 14.6 nA (ff_hot_5v5) | 4.6 nA (ff_hot_5v5) | 0.14 nA (ff_hot_5v5) | pdown_held |
+| VDDIO absent, pins swept | same supplies, pins swept from 0 to 5.5 V in 2 ms, alone, together or against the others at 0 V or open, largest over the sweep | 28.0 nA (ff_hot_5v5) | 35.3 nA (ff_hot_5v5) | 22.3 nA (ff_hot_5v5) | 0.85 nA (tt) | pdown_sweep, four corners |
+| VDDIO partly up | VDDIO held at 1.6, 2.0 or 2.4 V with vok low, VCORE up, PAD at 5.5 V, one input at 1 V and the other at 0 V, end of a 300 us hold | 16.8 nA (ff_hot_5v5) | 6.0 nA (ff_hot_5v5) | none fed | 0.11 nA (ff_hot_5v5) | pdown_band |
+| Input above a valid VDDIO | VDDIO held at 3.0 or 4.5 V, park, input 1 V or more above VDDIO up to 5.5 V, swept at 2 V/ms and held | | 38.9 nA (ff_hot_5v5) | none fed | | pdown_over |
+| Hand-over band | same, input between VDDIO - 0.4 V and VDDIO + 1 V, swept up and down | | 26.5 uA (tt), missed | | | pdown_over |
+| VDDIO ramps of 10 ms | VDDIO from 0 V to the corner's value and back, VCORE up, park, IN_A at VDDIO - 0.2 V or at 5.3 V | | 253 uA (ff_hot_5v5), missed | | | pdown_ramp, two corners |
 
 - No series switch passed its threshold at any instant of any case that
-  ran.
-- An open VDDIO rose to at most 0.51 V while every pin rose to 5.5 V
+  ran, except TG2's pfets at ff_cold_5v5 for an instant while all three
+  pins rose together to 5.5 V with VDDIO open, both terminals of each
+  moving together (row pdown_held_switches_on, not traced).
+- An open VDDIO rose to at most 0.39 V while every pin rose to 5.5 V
   together (ff_cold_5v5, pdown_held) and then settled to microvolts.
 - With VDDIO absent, a pin at 5.5 V stands across every gate held at VSS
   or VDDIO that faces it, so 5.5 V is the pins' absolute maximum in
-  power-down. The held and band decks read 5.50 V at most, and the sweep
-  deck 5.5001 to 5.5002 V, which misses row pdown_sweep_gate_stress by
-  0.2 mV.
-- VDDIO held at 2.4 V was already above vok's trip at tt, ff_cold_5v5 and
-  ff_hot_5v5, so there the pad at 5.5 V conducted into VDDIO through its
-  up-diode (about 2 mA through the 1 kohm source). The band deck prints
-  that case and leaves it out of its pad and VDDIO figures.
-- Into VDDIO, an input above a valid VDDIO fed up to 1.91 uA at
-  ss_cold_3v0 and ss_cold_5v5 with VDDIO at 3.0 V, 0.82 uA at ff_cold_5v5
-  and 0.12 uA at tt, against 1 uA (row pdown_over_vddio_current, not
-  traced).
-- On the 10 ms ramps with IN_A at 5.3 V the open throws drew up to 511 uA
-  at ff_cold_5v5 with VDDIO near 2.4 V on the way up, 235 uA at ff_hot_5v5
-  with VDDIO near 5.2 V on the way down, and 6.13 uA at ss_cold_5v5,
-  against 10 uA (row pdown_ramp_open_input_current, not traced). At
-  ss_cold_3v0, with IN_A at 2.8 V and 5.3 V, they drew at most 0.46 uA. The
-  deck gave no figure at tt, where its fall from 3.0 V stopped with a
-  timestep too small. Its other cases there read up to 1.50 uA with IN_A at
-  3.1 V and 0.24 uA with IN_A at 5.3 V.
+  power-down. The held, band and over decks read 5.50 V at most, and the
+  sweep deck 5.5008 to 5.5014 V, where the wells settling after a sweep
+  lift a pin a fraction of a millivolt above its source.
+- VDDIO held at 2.4 V was already above vok's trip at ff_hot_5v5, so there
+  the pad at 5.5 V conducted into VDDIO through its up-diode, as in
+  continuity. The band deck prints that case and leaves it out of its pad
+  and VDDIO figures.
+- In the hand-over band the input's current peaks where the well is handed
+  back from the pin to VDDIO. With VDDIO at 4.5 V the over deck reads
+  26.5 uA at tt and 10.3 uA at ff_hot_5v5 on steps of 0.2 us, and 2.9 to
+  4.2 uA at the other corners; with VDDIO at 3.0 V at most 1.0 uA. Scratch
+  runs of the same crossing with 20 ns steps read 5.1 uA (tt) and 4.1 uA
+  (ff_hot_5v5), so the step bound sets part of the deck's figure.
+- On the 10 ms ramps with IN_A at 5.3 V the open throws drew 0.79 uA at tt
+  and 253 uA at ff_hot_5v5, where vok rises with VDDIO near 2.35 V: the mid
+  shunts then ground their isolated p-wells, which had floated a diode
+  drop above VSS, and the p-well's junction to the deep n-well pulls the
+  input's well, so the input supplies a few hundred fC within tens of ns.
+  The deck reads that peak on 2 us steps; a scratch run at ff_cold_5v5
+  with 100 ns steps read 29 uA. The ramp deck stopped with a timestep too
+  small at ss_cold_3v0, ss_cold_5v5 and ff_cold_5v5 and gave no figure
+  there.
 - With PAD held at VDDIO - 0.2 V over the same ramps, the pad stands above
-  a valid VDDIO on the way down. The inputs then took up to 211 uA near
-  vok's fall at ff_cold_5v5 (23 uA at tt), a case that the ramp deck prints
-  and keeps out of its row.
+  a valid VDDIO on the way down. The inputs then took up to 23 uA near
+  vok's fall at tt, a case that the ramp deck prints and keeps out of its
+  row.
 - On a VDDIO fall from 3.0 V in 10 ms with throw A closed on IN_A at 2.8 V,
-  vok fell with VDDIO at 2.14 V (ff_hot_5v5) to 2.46 V (ss_cold_3v0) and
-  every make was released with it. IN_B drew at most 0.4 nA at the end.
-  This case did not run to its end at tt.
+  vok fell with VDDIO at 2.14 V (ff_hot_5v5) to 2.30 V (tt) and every make
+  was released with it. IN_B drew at most 0.4 nA at the end.
 - A VDDIO drop from 5.5 V to 4.5 V in 100 ns with throw A closed on IN_A
-  at 5.3 V brought vok down with VDDIO at 4.50 to 4.93 V and back about
+  at 5.3 V brought vok down with VDDIO at 4.57 to 4.93 V and back about
   1.0 to 1.6 us later. IN_B drew at most 1.3 nA at the end.
-- Over the 1 us VDDIO ramps the largest gate-to-channel voltage is 6.51 V
-  at ss_cold_5v5, 6.28 V at ff_hot_5v5 and 5.87 V at ff_cold_5v5, on the
-  nfet of the shunt-sense NAND xbla in the break-before-make driver,
-  against 5.5 V (row pdown_ramp_gate_stress, not traced). It reads
-  5.5003 V at ss_cold_3v0.
-- At ff_hot_5v5 the operating point of the held case with PAD at 0 V, one
-  input at 5.5 V, the other open and VDDIO held at 0 V settled in a state
-  with 139 uA from the input into PAD. The transient from 0 V reads 13 nA
-  there and stands for the case. That second state is not traced.
+- Over the 1 us VDDIO ramps the largest gate-to-channel voltage is 6.32 V
+  at ff_hot_5v5 and 5.54 V at tt, on driver nodes kicked above VDDIO for
+  about 0.5 ns as vok rises (row pdown_ramp_gate_stress, not mended).
 
 ## Open/short test with every supply at 0 V
 
@@ -207,20 +205,18 @@ pad. The tester's open/short test must follow this rule:
 - Force +100 uA only with the tester's clamp at 6.0 V or less. The forced
   current finds no diode, so the pad stands at the clamp and the reading
   tells nothing about the pin. With the clamp at 6.0 V the inputs carried
-  at most 0.115 uA (ff_cold_5v5, inputs at 5.5 V).
+  at most 7.7 nA (ff_hot_5v5).
 
 | Corner | PAD at -100 uA, inputs at 0 V | PAD at -100 uA, inputs at 5.5 V | Largest input current |
 |---|---|---|---|
 | tt | -0.649 V | -0.644 V | 0.28 uA |
-| ss_cold_3v0, ss_cold_5v5 | -0.745 V | -0.735 V | 0.022 uA |
-| ff_cold_5v5 | -0.736 V | -0.716 V | 0.097 uA |
+| ss_cold_3v0, ss_cold_5v5 | -0.745 V | -0.735 V | 0.023 uA |
+| ff_cold_5v5 | -0.736 V | -0.716 V | 0.098 uA |
 | ff_hot_5v5 | -0.476 V | -0.476 V | 0.99 uA |
 
-The readings are from the pdown_short deck in run P. Its figure pad_v (the
-lower reading) came out at ff_hot_5v5 only, as -0.476 V. At the other
-corners the deck's +100 uA case with both inputs at 0 V stopped with a
-timestep too small 1 us into the force, which voids the deck's figures, and
-the table gives its case lines.
+The readings are from the pdown_short deck in run C; its figure pad_v is
+the lower of the two readings. The tester's force comes up over 10 us in
+the deck.
 
 PAD's absolute maximum with VDDIO absent is 6.0 V. The pad-force sweep
 (outside CI, on the cells before the input wells' hand-over) forces +100 uA
@@ -237,8 +233,8 @@ at 6.73 V at ff, 125 C and 6.32 V at ss, -40 C. At tt a transient sweep
 stops at 7.62 V, and the latched state holds the pad at 6.06 V.
 
 A pad clamped at 6.0 V puts 6.0 V across the gates held at VSS that face
-nw_c. The pdown_short deck reads 6.01 to 6.03 V there (P1's gate driver of
-nw_c), against the 5.5 V gate rating of the 5 V devices, so its row
+nw_c. The pdown_short deck reads 6.00 to 6.02 V there (P1's gate driver of
+nw_c, run C), against the 5.5 V gate rating of the 5 V devices, so its row
 pdown_short_gate_stress is missed by construction. The 6.0 V is a stress
 limit for the duration of the test, not an operating level. In operation
 PAD stays within 0 to 5.5 V whether VDDIO is up or not.
@@ -290,10 +286,9 @@ The gate-to-channel row of the changes and continuity is not met at the
 5.5 V corners. The electrical stress report gives the stress figures by
 corner, and the notes of attempts give what was tried. The power-down rows of
 run R came from the single pdown bench, before the input wells' hand-over,
-and are replaced by the figures of run P under Power-down. The static current
-is also from run R. Each input's hand-over adds a copy of half the
-VDDIO-valid detector's reference current (I/2) drawn from VDDIO, which no run
-has measured yet.
+and are replaced by the figures of run C under Power-down. With the
+hand-over, run C read 0.386 uA of static current at tt, VDDIO plus VCORE
+(mux bench), against 2 uA.
 
 ## Test engineer's figures
 
@@ -380,17 +375,13 @@ open/short test). No ESD rating is simulated or claimed.
   run S: the on-resistance and frequency curves from the model with the
   parameters that run S's model bench fitted (`make model-records`), the
   change from run S's change bench at tt.
-- Run P is the `signoff sim` runs of the six power-down decks (pdown_held,
-  pdown_sweep, pdown_ramp, pdown_band, pdown_over and pdown_short) at the
-  five corners, one run for each deck and corner, on the cells described
-  here and before their clean-clone run. joitap_core is extracted, and the
-  shifters, driver, wells, keeper and ESD cell are schematic. It is not a
-  sign-off. Three decks stopped in one case with a timestep too small and
-  printed no figures: pdown_sweep at ff_cold_5v5 (the pad sweep with both
-  inputs at 0 V, near 4.8 V), pdown_ramp at tt (the fall from 3.0 V) and
-  pdown_short at tt, ss_cold_3v0, ss_cold_5v5 and ff_cold_5v5 (+100 uA with
-  both inputs at 0 V). Readings quoted for those corners come from the
-  decks' case lines.
+- Run C is `bash .ci/run` on a clean clone of commit 318093d, on this
+  8-core machine with an empty HOME and the lock beside it,
+  started 2026-12-25 10:47 UTC. Its power-down figures come from the
+  pdown deck logs of signoff/joitap.toml, at the five corners. Three of its
+  decks stopped with a timestep too small at some corners and printed no
+  figures there: pdown_sweep at ff_cold_5v5 and pdown_ramp at ss_cold_3v0,
+  ss_cold_5v5 and ff_cold_5v5.
 - The pad-force sweep is `make pad-force`, outside CI, at ff_hot_5v5 and
   ss_cold_3v0, with a transient sweep at tt. It ran on the cells before the
   input wells' hand-over, which differ from these only there.
