@@ -285,7 +285,7 @@ current while a supply was missing.
      - serious
      - A well of its own for each pin, a VDDIO-valid detector and a keeper
        (see the review of the plan for version 2 below).
-     - pdown bench and its six rows
+     - power-down decks (pdown_held, pdown_sweep and the others) and their rows
    * - X3
      - A make after park charges the discharged 10 pF pad from the input: at
        ss_cold_5v5 IN_B at 5.3 V dips by 3.86 V and recovers in 125 ns.
@@ -337,7 +337,7 @@ was built.
        pad), followed through that pin's P2 only. No device joins two pins
        or two wells. The keeper's supply comes from the highest well through
        diode-connected nfets, which conduct one way.
-     - pdown bench, one pin high while another is low
+     - pdown_held and pdown_sweep decks, one pin high while another is low
    * - W2
      - The gp2 drive's COM switch, its gate on VDDIO, is on in power-down and
        ties gp2 to a low COM while the keeper holds gp2 high: 39 uA from
@@ -348,7 +348,7 @@ was built.
        vok is high and COM's own level while it is low. The gp drivers take
        their high level from their own wells, so no pfet whose source is
        VDDIO reaches a gate line.
-     - pdown bench
+     - pdown_held and pdown_sweep decks
    * - W3
      - With the up-diode on a well held by P1, +100 uA lifts the well above
        VDDIO by I x R(P1), and every gate held at VSS that faces it exceeds
@@ -373,7 +373,7 @@ was built.
      - vok gates the decode as vlow does: with vok low every make request is
        off and every shunt driver's last gate is held off, so the drivers
        agree with the keeper.
-     - pdown bench, VDDIO falling from a closed throw
+     - pdown_ramp deck, VDDIO falling from a closed throw
 
 Review of the power-down front end as built
 -------------------------------------------

@@ -63,33 +63,28 @@ while vok is high, because continuity reads the pad's up-diode into VDDIO.
 ## Results
 
 Every figure below was made by `bash .ci/run` (which runs `make test`) on a
-clean clone of commit e8be6a6, on this 8-core machine with an empty HOME,
-started 2026-12-25 02:25 UTC. The run took 77 min 31 s of wall time, far
-above the aim of 30 minutes (listed as ci_time), and it was not green:
-signoff/core.toml, the drawn core alone, ended in SIGNOFF PASS, but
-signoff/joitap.toml ended in SIGNOFF FAIL on its faults check, while its
-spec check was OPEN, its misses (the two gate-to-channel rows and the
-power-down switch count) all listed in signoff/pending. Two faults were not
-caught: the patch of gp2_wrong_throw no longer applied to the driver, and
-the faulted pdown bench of gp_driver_well stopped at the two slow corners.
-The commit after that run rebased the first patch and holds the second back
-(pdown_fault in signoff/pending). Of the whole run, only the rebased patch
-was checked again, by the ron bench on a patched copy (`signoff sim`): 1859
-ohm at ss_cold_3v0 against 1200 (671 ohm without it) and 803 ohm at tt.
-`signoff run signoff/joitap.toml --only faults` on a clean clone reruns the
-whole spec first, and was stopped unfinished; `bash .ci/run` was not
-repeated on the last commit.
+clean clone of commit 318093d, on this 8-core machine with an empty HOME and
+the lock beside it, started 2026-12-25 10:47 UTC (run C). The run took
+56 min 44 s of wall time and 372 CPU minutes, far above the aim of 30
+minutes (listed as ci_time). signoff/core.toml, the drawn core alone, ended
+in SIGNOFF PASS. signoff/joitap.toml caught all four planted faults (the new
+one, handover_pin, read 1064 to 1208 uA from an input against 0.1 uA), and
+every locked row was met, but its spec check failed on 13 rows that were
+not yet listed in signoff/pending, so the run ended in SIGNOFF FAIL and
+`make test` failed. The commit after it lists those rows (the power-down
+misses, the decks that stopped with a timestep too small at some corners,
+and gate_channel_stress) and changes nothing else that signoff reads.
 
 joitap_core is simulated from its extracted layout (capacitance only); the
 controller runs as kit cells from the netlist that OpenROAD's write_cdl
-writes, and the shifters, driver, wells, keeper, detectors, ESD cell and the
-junction devices of the top are schematic. signoff words every row of this
-kind-models configuration "on the schematic" all the same. Rows run at the
-five corners of the specification (tt, ss_cold_3v0, ss_cold_5v5,
+writes, and the shifters, driver, wells, hand-overs, keeper, detectors, ESD
+cell and the junction devices of the top are schematic. signoff words every
+row of this kind-models configuration "on the schematic" all the same. Rows
+run at the five corners of the specification (tt, ss_cold_3v0, ss_cold_5v5,
 ff_cold_5v5, ff_hot_5v5) and with 8 fixed-seed mismatch samples where a row
-asks for them. The model, controller and flow rows are judged once. The
-faults that signoff/joitap.toml and signoff/core.toml plant are listed in
-each; the results of run R's faults check are given above.
+asks for them. The model, controller and flow rows are judged once. A row
+with "not measured" lost one or more corners to a deck that stopped; its
+figures are those of the corners that ran.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,12 +92,12 @@ each; the results of run R's faults check are given above.
 | Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 671.07 | ohm | ss_cold_3v0 | 317.77 | 671.07 | met on the schematic |
 | Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 99.177 | dB | ss_cold_3v0 | 99.177 | 100.65 | met on the schematic |
-| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5648 | MHz | ss_cold_3v0 | 9.5648 | 11.269 | met on the schematic |
-| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74327 | mV | ff_hot_5v5 | 0.41023 | 0.74327 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.285 | ns | ff_cold_5v5 | 13.285 | 48.971 | met on the schematic |
-| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.112 | ns | ff_cold_5v5 sample 1 | 13.112 | 13.393 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 657.98 | 717.06 | met on the schematic |
-| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.36374 | uA | tt | 0.36374 | 0.36374 | met on the schematic |
+| -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5645 | MHz | ss_cold_3v0 | 9.5645 | 11.268 | met on the schematic |
+| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74335 | mV | ff_hot_5v5 | 0.41023 | 0.74335 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.284 | ns | ff_cold_5v5 | 13.284 | 48.971 | met on the schematic |
+| Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.111 | ns | ff_cold_5v5 sample 1 | 13.111 | 13.396 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 657.99 | 717.06 | met on the schematic |
+| Static current, VDDIO plus VCORE, test mode, clock stopped | at most 2 | 0.38587 | uA | tt | 0.38587 | 0.38587 | met on the schematic |
 | Off-state pad leakage at 125 C | at most 10 | 9.936 | nA | ff_cold_5v5 temp=125 | 4.8283 | 9.936 | met on the schematic (stretch) |
 | Time with any throw closed during power-up in either supply order, controller locked | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Time with any throw closed during power-up in either supply order, mismatch samples | at most 0 | 0 | ns | tt sample 1 | 0 | 0 | met on the schematic |
@@ -113,13 +108,13 @@ each; the results of run R's faults check are given above.
 | Controller after routing, worst setup slack over slow and fast corners | at least 0 | 13.305 | ns | tt | 13.305 | 13.305 | met |
 | Controller after routing, worst hold slack over slow and fast corners | at least 0 | 0.0935 | ns | tt | 0.0935 | 0.0935 | met |
 | Controller after routing, router and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.74124 | uA | ff_hot_5v5 | 0.47866 | 0.74124 | met on the schematic |
-| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 0.91965 | uA | ff_hot_5v5 | 0.012987 | 0.91965 | met on the schematic |
+| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.74121 | uA | ff_hot_5v5 | 0.47859 | 0.74121 | met on the schematic |
+| Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 0.91973 | uA | ff_hot_5v5 | 0.012929 | 0.91973 | met on the schematic |
 | Rise of nw_c above VDDIO while +100 uA is forced in continuity, settled | at most 20 | 17.306 | mV | ss_cold_3v0 | 8.4656 | 17.306 | met on the schematic |
 | Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 5.4998 | V | ff_hot_5v5 | 3.0072 | 5.4998 | met on the schematic |
-| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.287 | ns | ff_cold_5v5 | 13.287 | 48.936 | met on the schematic |
-| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 387.73 | ns | ss_cold_3v0 | 331.39 | 387.73 | met on the schematic |
-| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.669 | mV | ff_cold_5v5 | 4.116 | 5.669 | met on the schematic |
+| Break-before-make gap in a whole-mux throw change at the 50 MHz controller clock | at least 5 | 13.293 | ns | ff_cold_5v5 | 13.293 | 48.935 | met on the schematic |
+| Pad within 0.1 % of its final value after a throw change at the 50 MHz controller clock, from the select edge | at most 1000 | 387.73 | ns | ss_cold_3v0 | 331.38 | 387.73 | met on the schematic |
+| Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.669 | mV | ff_cold_5v5 | 4.088 | 5.669 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, over both power-up orders, power-down and VCORE dropouts, whole mux | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Throws that fail to pass their input after power-up and after each VCORE dropout, whole mux | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Current from VCORE while it is up and VDDIO is still at 0 V, settled, whole mux | at most 2 | 0.089512 | uA | ff_hot_5v5 | 0.00077843 | 0.089512 | met on the schematic |
@@ -128,21 +123,44 @@ each; the results of run R's faults check are given above.
 | Time vok is high with VDDIO below 1.5 V or low while VDDIO is held, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met |
 | vok edges beyond one rise and one fall on each VDDIO ramp, detector block (a missing edge is negative) | at least 0, at most 0 | 0 | edges | tt | 0 | 0 | met |
 | VDDIO at which vok rises on a 10 ms ramp, detector block | at least 2000, at most 2850 | 2580.6 | mV | ss_cold_5v5 | 2349.1 | 2580.6 | met |
-| VDDIO at which vok falls on a 10 ms ramp, detector block | at least 1900 | 2141.2 | mV | ff_hot_5v5 | 2141.2 | 2454.3 | met |
-| Rising less falling trip of vok, detector block | at least 100, at most 400 | 124.12 | mV | ss_cold_3v0 | 124.12 | 207.91 | met |
+| VDDIO at which vok falls on a 10 ms ramp, detector block | at least 1900 | 2141.2 | mV | ff_hot_5v5 | 2141.2 | 2454.4 | met |
+| Rising less falling trip of vok, detector block | at least 100, at most 400 | 124.09 | mV | ss_cold_3v0 | 124.09 | 207.85 | met |
 | VDDIO-valid detector current from VDDIO, held at its value, settled transient | at most 600 | 205.97 | nA | ff_hot_5v5 | 87.738 | 205.97 | met |
-| Current into PAD with VDDIO absent (held at 0 V or open), VCORE absent or valid, every pin from 0 to 5.5 V, settled | at most 1 | 0.035395 | uA | ff_hot_5v5 | 0.011269 | 0.035395 | met on the schematic |
-| Current from IN_A or IN_B with VDDIO absent, settled, over the same cases | at most 0.1 | 0.055768 | uA | ff_hot_5v5 | 0.012775 | 0.055768 | met on the schematic |
-| Current fed into VDDIO held at 0 V by the pins, settled | at most 1 | 0.051799 | uA | ff_hot_5v5 | 0.0022724 | 0.051799 | met on the schematic |
-| Current from VCORE at its value with VDDIO at 0 V, settled | at most 2 | 0.0006051 | uA | ff_hot_5v5 | 0.00010533 | 0.0006051 | met on the schematic |
-| Series switches whose gate-to-source voltage passes its threshold at any instant with VDDIO absent, ramping or falling from a closed throw | at most 0 | 1 | switches | ff_cold_5v5 | 0 | 1 | missed on the schematic |
-| Largest gate-to-channel voltage of any device of the analog part over the power-down cases | at most 5.5 | 6.2295 | V | ff_hot_5v5 | 5.5 | 6.2295 | missed on the schematic |
-| Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.34049 | mA/um | ff_cold_5v5 | 0.15245 | 0.34049 | met on the schematic |
-| Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6157 | V | ss_cold_5v5 | 3.3881 | 5.6157 | missed on the schematic |
+| Current into PAD, VDDIO held at 0 V or open, VCORE at 0 V or its value, each pin held at 0 V, 5.5 V or open, at the end of a hold | at most 1 | 0.023407 | uA | ff_hot_5v5 | 0.0056584 | 0.023407 | met on the schematic |
+| Current from IN_A or IN_B, VDDIO held at 0 V or open, VCORE at 0 V or its value, each pin held at 0 V, 5.5 V or open, at the end of a hold | at most 0.1 | 0.014642 | uA | ff_hot_5v5 | 0.0053297 | 0.014642 | met on the schematic |
+| Current fed into VDDIO held at 0 V by the pins over the held cases, at the end of a hold | at most 1 | 0.0045895 | uA | ff_hot_5v5 | 0.0010988 | 0.0045895 | met on the schematic |
+| Current through VCORE at 0 V or its value over the held cases with VDDIO absent, at the end of a hold | at most 2 | 0.00014413 | uA | ff_hot_5v5 | 5.67e-05 | 0.00014413 | met on the schematic |
+| Series switches whose gate-to-source voltage passes its threshold at any instant of the held cases, operating points included | at most 0 | 2 | switches | ff_cold_5v5 | 0 | 2 | missed on the schematic |
+| Largest gate-to-channel voltage of any device of the analog part over the held cases | at most 5.5 | 5.5 | V | tt | 5.5 | 5.5 | met on the schematic |
+| Current into PAD, VDDIO held at 0 V or open, VCORE at 0 V or its value, PAD and the inputs swept from 0 to 5.5 V alone, together and one against the others at 0 V or open, largest over each sweep | at most 1 |  | uA |  |  |  | not measured |
+| Current from IN_A or IN_B over the same sweeps, largest over each sweep | at most 0.1 |  | uA |  |  |  | not measured |
+| Current fed into VDDIO held at 0 V by the pins over the sweeps | at most 1 |  | uA |  |  |  | not measured |
+| Current through VCORE at 0 V or its value over the sweeps with VDDIO absent | at most 2 |  | uA |  |  |  | not measured |
+| Series switches whose gate-to-source voltage passes its threshold at any instant of the sweeps | at most 0 |  | switches |  |  |  | not measured |
+| Largest gate-to-channel voltage of any device of the analog part over the sweeps | at most 5.5 |  | V |  |  |  | not measured |
+| Largest current from IN_A or IN_B, both throws open, at any instant of VDDIO ramps of 10 ms up to its value and back, with PAD or IN_A at VDDIO - 0.2 V or IN_A at 5.3 V | at most 10 |  | uA |  |  |  | not measured |
+| Series switches whose gate-to-source voltage passes its threshold at any instant of VDDIO ramps of 1 us and 10 ms with a pin held, or from 1 us after vok falls while VDDIO falls from 3.0 V or drops from 5.5 to 4.5 V with throw A closed | at most 0 |  | switches |  |  |  | not measured |
+| Largest gate-to-channel voltage of any device of the analog part over the VDDIO ramps, the fall and the brown-out, integrated with gear | at most 5.5 |  | V |  |  |  | not measured |
+| Current into PAD, VDDIO held at 1.6, 2.0 and 2.4 V with VCORE up, PAD at 5.5 V, one input at 1 V and the other at 0 V, at the end of a hold | at most 1 | 0.016754 | uA | ff_hot_5v5 | 0.0019521 | 0.016754 | met on the schematic |
+| Current from IN_A or IN_B with VDDIO partly up over the same cases, at the end of a hold | at most 0.1 | 0.0059925 | uA | ff_hot_5v5 | 0.00019521 | 0.0059925 | met on the schematic |
+| Current through VDDIO, either way, with VDDIO partly up over the same cases, at the end of a hold | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
+| Current through VCORE with VDDIO partly up over the same cases, at the end of a hold | at most 2 | 0.00010849 | uA | ff_hot_5v5 | 2.754e-05 | 0.00010849 | met on the schematic |
+| Series switches whose gate-to-source voltage passes its threshold at any instant with VDDIO partly up | at most 0 | 0 | switches | tt | 0 | 0 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the analog part with VDDIO partly up | at most 5.5 | 5.4994 | V | ff_cold_5v5 | 5.4989 | 5.4994 | met on the schematic |
+| Current from an input at least 1 V above VDDIO held at 3.0 or 4.5 V, throws open in park, over a slow sweep and at the end of a hold at 5.5 V | at most 0.1 | 0.038934 | uA | ff_hot_5v5 | 0.017 | 0.038934 | met on the schematic |
+| Largest current from an input swept up and down between VDDIO - 0.4 V and VDDIO + 1 V, VDDIO held at 3.0 or 4.5 V, throws open in park | at most 10 | 26.483 | uA | tt | 2.9051 | 26.483 | missed on the schematic |
+| Current fed into VDDIO held at 3.0 or 4.5 V while an input stands at or above it | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
+| Series switches whose gate-to-source voltage passes its threshold at any instant with an input above a valid VDDIO in park | at most 0 | 0 | switches | tt | 0 | 0 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the analog part with an input above a valid VDDIO | at most 5.5 | 5.4998 | V | ff_cold_5v5 | 5.4996 | 5.4998 | met on the schematic |
+| Current from IN_A or IN_B at 0 V or 5.5 V while the tester forces -100 uA out of PAD, or +100 uA clamped at 6.0 V, every supply at 0 V | at most 10 | 0.9947 | uA | ff_hot_5v5 | 0.022754 | 0.9947 | met on the schematic |
+| Series switches whose gate-to-source voltage passes its threshold at any instant of the open/short test with every supply at 0 V | at most 0 | 0 | switches | tt | 0 | 0 | met on the schematic |
+| Largest gate-to-channel voltage of any device of the analog part over the open/short test with every supply at 0 V | at most 5.5 | 6.0226 | V | tt | 6.0015 | 6.0226 | missed on the schematic |
+| Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.34051 | mA/um | ff_cold_5v5 | 0.15237 | 0.34051 | met on the schematic |
+| Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6159 | V | ss_cold_5v5 | 3.3878 | 5.6159 | missed on the schematic |
 
-The datasheet (doc/datasheet.md) and the stress report (doc/stress.md) take
-their electrical figures from the same run; the datasheet's test engineer's
-figures and curves are from the run of version 1 and say so.
+The datasheet (doc/datasheet.md) takes its power-down figures from run C;
+its other electrical figures and the stress report (doc/stress.md) are from
+the earlier run of commit e8be6a6 and say so.
 
 ## Layout
 
