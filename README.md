@@ -248,6 +248,7 @@ Records too long for CI are make targets, run by hand:
 | `make model-records` | on-resistance in 1 mV steps and the frequency response from the Verilog-A model, at every corner (doc/model.md) |
 | `make datasheet-plots` | the datasheet's plots from a sign-off run (needs matplotlib) |
 | `make core-png` | the picture of the drawn core |
+| `make pad-force` | the tester's +100 uA force on an unpowered part, swept towards 8 V at ff_hot_5v5 and ss_cold_3v0 (the datasheet's absolute maximum of PAD) |
 
 ## Layout of the repository
 
