@@ -352,8 +352,8 @@ The pull-down is now a copy of the VDDIO-valid detector's reference at I/2
 behind a switch on hold, so it cannot take vg2 further down than xg2d's
 threshold at a few tens of nA. The same case then read 0.8 nA into each input
 (scratch run, tt, typical passives, not in CI), and the pdown_band deck reads
-at most 6.1 nA from an input at ff_hot_5v5 (signoff sim runs of the power-down
-decks at the five corners).
+at most 6.0 nA from an input at ff_hot_5v5 (clean-clone run of commit
+318093d).
 
 ## An input above a valid VDDIO fed VDDIO
 
@@ -372,11 +372,13 @@ VDDIO by 50 to 100 mV. Once the well followed its pin, the keeper's hold
 pull-up, its gate on vok, drew 0.34 uA from a 5.5 V input at 125 C, so that
 pull-up is now a latch in the keeper's supply domain. The held case then read
 19 nA from IN_A, and 35 nA at ff, 125 C with VDDIO at 3.0 V and IN_A at 5.5 V
-(scratch runs). In the signoff sim runs of the power-down decks at the five
-corners, the pdown_over deck reads at most 38 nA from an input 1 V or more
-above VDDIO (ff_hot_5v5). The 10 ms VDDIO ramps of the pdown_ramp deck with
-IN_A at 5.3 V still draw up to 511 uA at ff_cold_5v5 and 235 uA at ff_hot_5v5,
-against 10 uA, which is not traced yet.
+(scratch runs). In the clean-clone run of commit 318093d the pdown_over
+deck reads at most 38.9 nA from an input 1 V or more above VDDIO
+(ff_hot_5v5). The 10 ms VDDIO ramps of the pdown_ramp deck with IN_A at
+5.3 V still draw 253 uA at ff_hot_5v5 in that run, against 10 uA, as vok rises: the mid shunts then ground their
+isolated p-wells, which had floated a diode drop above VSS, and the p-well's
+junction to the deep n-well pulls the input's well down, so the input
+supplies a few hundred fC within tens of ns. That row is listed as open.
 
 ## The unpowered open/short test finds no diode for +100 uA
 
