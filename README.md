@@ -71,9 +71,14 @@ in SIGNOFF PASS. signoff/joitap.toml caught all four planted faults (the new
 one, handover_pin, read 1064 to 1208 uA from an input against 0.1 uA), and
 every locked row was met, but its spec check failed on 13 rows that were
 not yet listed in signoff/pending, so the run ended in SIGNOFF FAIL and
-`make test` failed. The commit after it lists those rows (the power-down
-misses, the decks that stopped with a timestep too small at some corners,
-and gate_channel_stress) and changes nothing else that signoff reads.
+`make test` failed. The commit after it, 991f265, lists those rows (the
+power-down misses, the decks that stopped with a timestep too small at some
+corners, and gate_channel_stress) and changes nothing else that signoff
+reads. `bash .ci/run` on a clean clone of 991f265, started 11:45 UTC, took
+55 min 17 s and was green: signoff/core.toml SIGNOFF PASS,
+signoff/joitap.toml SIGNOFF OPEN with the same 55 of 68 spec items met,
+every miss listed, and 4 of 4 faults caught. The commits after it change
+only documents.
 
 joitap_core is simulated from its extracted layout (capacitance only); the
 controller runs as kit cells from the netlist that OpenROAD's write_cdl
