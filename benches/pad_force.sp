@@ -6,7 +6,6 @@ Joitap pad forced towards 8 V with +100 uA compliance, every supply at 0 V
 set num_threads=1
 option abstol=1e-9 reltol=1e-3 vntol=1e-4 gmin=1e-11
 save v(pad) v(force_v) i(vam_p) i(vam_a) i(vam_b) v(xpath.com) v(xpath.nw_c) v(xpath.mid_a) v(xpath.gp2_a)
-save @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[isub] @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[igisl] @m.xpath.xcore.xthrow_a.xn1.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 
 * SUPPLIES AND PINS
 * VDDIO held at 0 V, VCORE at 0 V, both inputs at 0 V through 1 kohm, the
@@ -31,9 +30,6 @@ let in_na = max(abs(i(vam_a)), abs(i(vam_b))) * 1e9
 let leak_10 = vecmin(v(pad) + 100 * (in_na lt 10))
 let leak_100 = vecmin(v(pad) + 100 * (in_na lt 100))
 let in_last = in_na[last]
-let isub_last = @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[isub][last] * 1e9
-let gisl_last = @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[igisl][last] * 1e9
-let junction_last = @m.xpath.xcore.xthrow_a.xn1.msky130_fd_pr__nfet_g5v0d10v5[ibd][last] * 1e9
 echo "pad_force: sweep reached $&pad_last V, inputs $&in_last nA there"
 if leak_10 lt 100
   echo "pad_force: inputs pass 10 nA at $&leak_10 V"
@@ -45,8 +41,7 @@ if leak_100 lt 100
 else
   echo "pad_force: inputs stay under 100 nA over the sweep"
 end
-echo "pad_force: at the last point TG2 pfet of throw A, impact ionization $&isub_last nA, gate-induced source leakage $&gisl_last nA; TG1 nfet drain junction $&junction_last nA"
-wrdata pad_force_sweep.txt v(pad) i(vam_a) i(vam_b) v(xpath.nw_c) v(xpath.mid_a) @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[isub] @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[igisl] @m.xpath.xcore.xthrow_a.xn1.msky130_fd_pr__nfet_g5v0d10v5[ibd]
+wrdata pad_force_sweep.txt v(pad) i(vam_a) i(vam_b) v(xpath.nw_c) v(xpath.mid_a) v(xpath.gp2_a) v(xpath.com)
 
 * OPERATING POINTS
 * An operating point at each compliance finds where the forced 100 uA
@@ -57,10 +52,7 @@ foreach compliance 6.0 6.25 6.5 6.6 6.7 6.8 6.9 7.0 7.25 7.5 7.75 8.0
   let pad_op = v(pad)
   let well_op = v(xpath.com) - v(xpath.nw_c)
   let in_op = max(abs(i(vam_a)), abs(i(vam_b))) * 1e6
-  let channel_op = @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[id] * 1e6
-  let isub_op = @m.xpath.xcore.xthrow_a.xp2.msky130_fd_pr__pfet_g5v0d10v5[isub] * 1e6
-  let junction_op = @m.xpath.xcore.xthrow_a.xn1.msky130_fd_pr__nfet_g5v0d10v5[ibd] * 1e6
-  echo "pad_force: compliance $compliance V, pad $&pad_op V, nw_c $&well_op V below COM, inputs up to $&in_op uA, TG2 pfet channel $&channel_op uA and impact ionization $&isub_op uA, TG1 nfet drain junction $&junction_op uA"
+  echo "pad_force: compliance $compliance V, pad $&pad_op V, nw_c $&well_op V below COM, inputs up to $&in_op uA"
 end
 .endc
 

@@ -228,7 +228,7 @@ only through long weak P2 devices, and impact ionisation of 17 to 33 uA per
 throw pulls nw_c and gp2 0.45 to 0.83 V below COM, which turns TG2 on
 harder. The current then runs from COM through TG2 and mid into each input
 through a forward-biased junction, about 50 uA each. No modelled junction
-breakdown is involved. Once in that state, with 100 uA forced, the pad holds
+breakdown is involved. The device currents behind this were read by an earlier version of the pad-force deck, which probed devices inside the core on the schematic; the deck now reads only the core's ports (pad, inputs, COM, nw_c, mid_a and gp2_a), because such names vanish in the extracted netlist. Once in that state, with 100 uA forced, the pad holds
 at 6.73 V at ff, 125 C and 6.32 V at ss, -40 C. At tt a transient sweep
 stops at 7.62 V, and the latched state holds the pad at 6.06 V.
 
