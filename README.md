@@ -113,7 +113,7 @@ figures are those of the corners that ran.
 | Controller after routing, worst setup slack over slow and fast corners | at least 0 | 13.305 | ns | tt | 13.305 | 13.305 | met |
 | Controller after routing, worst hold slack over slow and fast corners | at least 0 | 0.0935 | ns | tt | 0.0935 | 0.0935 | met |
 | Controller after routing, router and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity | at most 10 | 0.74121 | uA | ff_hot_5v5 | 0.47859 | 0.74121 | met on the schematic |
+| Current drawn from IN_A or IN_B while a tester forces +100 uA and -100 uA in continuity, stepped in 10 ns and held 1 us, IN_A at 1.2 V, IN_B at VDDIO - 1.0 V, whole mux | at most 10 | 0.74121 | uA | ff_hot_5v5 | 0.47859 | 0.74121 | met on the schematic |
 | Current drawn from IN_A or IN_B with +100 uA or -100 uA forced in continuity, settled (operating points and a 1 ms hold) | at most 10 | 0.91973 | uA | ff_hot_5v5 | 0.012929 | 0.91973 | met on the schematic |
 | Rise of nw_c above VDDIO while +100 uA is forced in continuity, settled | at most 20 | 17.306 | mV | ss_cold_3v0 | 8.4656 | 17.306 | met on the schematic |
 | Largest gate-to-channel voltage of any device of the gp2 drive while +100 uA and -100 uA are forced in continuity, whole mux | at most 5.5 | 5.4998 | V | ff_hot_5v5 | 3.0072 | 5.4998 | met on the schematic |

@@ -263,7 +263,7 @@ leakage, and over 8 mismatch samples where stated.
 | Static current, VDDIO plus VCORE | tt, clock stopped, held state | 0.364 | | at most 2 | uA | extracted |
 | Off-state pad leakage | 125 C | 9.94 | 4.83 to 9.94 | at most 10 (stretch) | nA | extracted |
 | Time with a throw closed at power-up | either order, locked, with 8 samples | 0 | 0 | 0 | ns | extracted |
-| Input current in continuity | +100 uA and -100 uA forced, whole mux | 0.74 | 0.48 to 0.74 | at most 10 | uA | extracted |
+| Input current in continuity | +100 uA and -100 uA stepped in 10 ns and held 1 us, IN_A at 1.2 V, IN_B at VDDIO - 1.0 V, whole mux | 0.74 | 0.48 to 0.74 | at most 10 | uA | extracted |
 | Input current in continuity, settled | operating points and a 1 ms hold | 0.92 | 0.01 to 0.92 | at most 10 | uA | extracted |
 | Pad at each make after park | 50 MHz | 5.67 | 4.12 to 5.67 | at most 10 | mV | extracted |
 | VCORE at which park is released | slow VCORE ramp, detector bench | 1471 | 1250 to 1471 | at most 1620 | mV | schematic |
@@ -281,6 +281,10 @@ leakage, and over 8 mismatch samples where stated.
 | Controller checks, unknown outputs, both-on traces | bench, reset test, proof | 0, 0, 0 | | 0 | | RTL |
 | Controller setup and hold slack | routed, slow and fast, 5 % derate, 50 MHz | 13.30 and 0.094 | | at least 0 | ns | routed |
 | Controller routing violations | router and antenna | 0 | | 0 | | routed |
+
+A force that ramps over microseconds draws more from an input at the low
+end of the signal range, while the pad passes VDDIO, than either continuity
+row gives.
 
 The gate-to-channel row of the changes and continuity is not met at the
 5.5 V corners. The electrical stress report gives the stress figures by
