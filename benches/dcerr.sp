@@ -3,10 +3,19 @@ Joitap DC transfer error, source to pad, both throws
 .param code0=0 code1=0
 .include $ROOT/benches/static.inc
 
+* SWEEP
+* Each sweep is a slow ramp of one source in a transient, 1 ms a 25 mV step,
+* from 0.2 V to VDDIO - 0.2 V: ngspice, in the HSPICE compatibility mode that
+* sign-off runs, falls back to gmin stepping at nearly every point of a .dc
+* sweep of this circuit, while each time step of a ramp starts from the last
+* solution. At 25 V/s the pad's 10 pF lags the source by under 1 uV.
+.param vtop={vddio-0.2} steps={floor((vddio-0.4)/0.025+0.5)}
+.param tramp={steps*1m}
+
 * SOURCES AND PAD LOAD
-vsrc_a src_a 0 1
+vsrc_a src_a 0 dc 0.2 pwl(0 0.2 {tramp} {vtop})
 rsrc_a src_a in_a 1k
-vsrc_b src_b 0 1
+vsrc_b src_b 0 dc {vtop} pwl(0 {vtop} {tramp} {vtop})
 rsrc_b src_b in_b 1k
 cpad pad 0 10p
 rpad pad 0 10meg
@@ -18,9 +27,11 @@ op
 let vtop = v(vddio) - 0.2
 let vcode = v(vcore)
 let points = floor((vtop - 0.2)/0.025 + 0.5) + 1
+let tramp = (points - 1) * 1m
 set vtop = "$&vtop"
 set vcode = "$&vcode"
 set points = "$&points"
+set tramp = "$&tramp"
 set error_a = -1
 set error_b = -1
 set short = 0
@@ -30,8 +41,9 @@ set short = 0
 alter vk0 dc = $vcode
 alter vk1 dc = 0
 foreach far $vtop 0.2
-  alter vsrc_b dc = $far
-  dc vsrc_a 0.2 $vtop 0.025
+  alter @vsrc_b[pwl] = [ 0 $far $tramp $far ]
+  tran 1m $tramp 0 1m
+  linearize v(pad) v(src_a)
   let error_mv = vecmax(abs(v(pad) - v(src_a)))*1000
   if length(v(pad)) ne $points
     set short = 1
@@ -45,9 +57,11 @@ end
 * THROW B
 alter vk0 dc = 0
 alter vk1 dc = $vcode
+alter @vsrc_b[pwl] = [ 0 0.2 $tramp $vtop ]
 foreach far $vtop 0.2
-  alter vsrc_a dc = $far
-  dc vsrc_b 0.2 $vtop 0.025
+  alter @vsrc_a[pwl] = [ 0 $far $tramp $far ]
+  tran 1m $tramp 0 1m
+  linearize v(pad) v(src_b)
   let error_mv = vecmax(abs(v(pad) - v(src_b)))*1000
   if length(v(pad)) ne $points
     set short = 1

@@ -10,7 +10,15 @@ vsrc_a src_a 0 1
 rsrc_a src_a in_a 1k
 vsrc_b src_b 0 1
 rsrc_b src_b in_b 1k
-vforce pad 0 0
+* PAD FORCE
+* Each sweep is a slow ramp of the force in a transient, 100 ms a 50 mV step,
+* from 0 V to VDDIO: ngspice, in the HSPICE compatibility mode that sign-off
+* runs, falls back to gmin stepping at nearly every point of a .dc sweep of
+* this circuit, while each time step of a ramp starts from the last solution.
+* At 0.5 V/s each 10 pF on the pad draws 5 pA, under 0.1 % of the 10 nA limit.
+.param steps={floor(vddio/0.05+0.5)}
+.param tramp={steps*100m}
+vforce pad 0 dc 0 pwl(0 0 {tramp} {vddio})
 
 .control
 set num_threads=1
@@ -20,7 +28,9 @@ let vio = v(vddio)
 let vtop = v(vddio) - 0.2
 let vhalf = v(vddio)/2
 let points = floor(vio/0.05 + 0.5) + 1
+let tramp = (points - 1) * 100m
 set vio = "$&vio"
+set tramp = "$&tramp"
 set vtop = "$&vtop"
 set vhalf = "$&vhalf"
 set points = "$&points"
@@ -32,7 +42,8 @@ set short = 0
 foreach level 0.2 $vhalf $vtop
   alter vsrc_a dc = $level
   alter vsrc_b dc = $level
-  dc vforce 0 $vio 0.05
+  tran 100m $tramp 0 100m
+  linearize i(vforce)
   let leak_na = vecmax(abs(i(vforce)))*1e9
   if length(i(vforce)) ne $points
     set short = 1

@@ -3,10 +3,22 @@ Joitap on-path resistance, internal node to pad, both throws
 .param code0=0 code1=0
 .include $ROOT/benches/static.inc
 
+* SWEEP
+* Each sweep is a slow ramp of one source in a transient, 1 ms a 20 mV step,
+* from 0.2 V to VDDIO - 0.2 V. In the HSPICE compatibility mode that sign-off
+* runs, ngspice falls back to gmin stepping at nearly every point of a .dc
+* sweep of this circuit (about 480 Newton iterations a point at tt in a scratch
+* run, against about 20 without that mode), while each time step of a ramp
+* starts from the last solution. At 20 V/s the pad's 10 pF draws 0.2 nA
+* against the 10 uA test current, and the chord takes out even that, since
+* both ramps move alike.
+.param vtop={vddio-0.2} vhalf={vddio/2} steps={floor((vddio-0.4)/0.02+0.5)}
+.param tramp={steps*1m}
+
 * SOURCES AND PAD LOAD
-vsrc_a src_a 0 1
+vsrc_a src_a 0 dc 0.2 pwl(0 0.2 {tramp} {vtop})
 rsrc_a src_a in_a 1k
-vsrc_b src_b 0 1
+vsrc_b src_b 0 dc {vhalf} pwl(0 {vhalf} {tramp} {vhalf})
 rsrc_b src_b in_b 1k
 cpad pad 0 10p
 rpad pad 0 10meg
@@ -24,22 +36,25 @@ let vtop = v(vddio) - 0.2
 let vhalf = v(vddio)/2
 let vcode = v(vcore)
 let points = floor((vtop - 0.2)/0.02 + 0.5) + 1
+let tramp = (points - 1) * 1m
 let imid = floor((vhalf - 0.2)/0.02 + 0.5)
 set vtop = "$&vtop"
 set vhalf = "$&vhalf"
 set vcode = "$&vcode"
 set points = "$&points"
+set tramp = "$&tramp"
 set imid = "$&imid"
 
 * THROW A
 alter vk0 dc = $vcode
 alter vk1 dc = 0
-alter vsrc_b dc = $vhalf
 alter itest dc = -10u
-dc vsrc_a 0.2 $vtop 0.02
+tran 1m $tramp 0 1m
+linearize v(in_a) v(pad)
 set low = $curplot
 alter itest dc = 10u
-dc vsrc_a 0.2 $vtop 0.02
+tran 1m $tramp 0 1m
+linearize v(in_a) v(pad)
 let ron_a = ((v(in_a) - v(pad)) - ({$low}.v(in_a) - {$low}.v(pad))) / (({$low}.v(in_a) - v(in_a))/1k)
 let count_a = length(ron_a)
 let min_a = vecmin(ron_a)
@@ -53,12 +68,15 @@ set mid_a = "$&mid_a"
 * THROW B
 alter vk0 dc = 0
 alter vk1 dc = $vcode
-alter vsrc_a dc = $vhalf
+alter @vsrc_a[pwl] = [ 0 $vhalf $tramp $vhalf ]
+alter @vsrc_b[pwl] = [ 0 0.2 $tramp $vtop ]
 alter itest dc = -10u
-dc vsrc_b 0.2 $vtop 0.02
+tran 1m $tramp 0 1m
+linearize v(in_b) v(pad)
 set low = $curplot
 alter itest dc = 10u
-dc vsrc_b 0.2 $vtop 0.02
+tran 1m $tramp 0 1m
+linearize v(in_b) v(pad)
 let ron_b = ((v(in_b) - v(pad)) - ({$low}.v(in_b) - {$low}.v(pad))) / (({$low}.v(in_b) - v(in_b))/1k)
 let count_b = length(ron_b)
 let min_b = vecmin(ron_b)
