@@ -454,4 +454,8 @@ hand-over, made the held power-down transients stop with a timestep too small
 With 10 us trapezoidal steps across the hand-over, the pdown_over deck read
 90 uA from the input where 0.2 us steps with gear read 2.8 uA (ff_hot_5v5,
 VDDIO 4.5 V, scratch runs). The comparator switches within a few ns, far
-inside one such step. The deck now runs gear with steps of at most 0.2 us.
+inside one such step. Steps of 0.2 us with gear still read 26.5 uA at tt
+with VDDIO at 4.5 V, where 20 ns steps read 5.1 uA. The deck now runs gear
+and puts a PWL corner every 0.25 us across each crossing, which holds the
+steps there under 0.14 us (56 ns on average) and reads 3.2 uA at that case,
+while the settled stretches take steps of up to 5 us.
