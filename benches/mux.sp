@@ -48,6 +48,10 @@ vstate0 state0_d 0 pwl(0 {vdd} 3.2u {vdd} 3.201u 0 6.4u 0 6.401u {vdd})
 * TESTER BUFFERS AND DEVICE UNDER TEST
 .include $ROOT/benches/tester.inc
 
+* The 5 ns step bound resolves the input current as the forced pad reaches
+* its clamp, a peak about 20 ns wide. A 50 ns bound read cont_input_ua 15 %
+* low at tt (scratch run). The controller needs the project's reltol of 1e-4:
+* with 1e-3 its code stayed at 00 after the unlock at ff_cold_5v5.
 .tran 0.2n 11.4u 0 5n
 
 .control

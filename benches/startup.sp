@@ -45,14 +45,47 @@ vstate0 state0_d 0 pwl(0 {vdd} 168u {vdd} 168.001u 0 196u 0 196.001u {vdd})
 * TESTER BUFFERS AND DEVICE UNDER TEST
 .include $ROOT/benches/tester.inc
 
-.tran 1n 203u 0 50n
+* With no tmax given, the step bound is tstep, or a fiftieth of the run
+* where nostepsizelimit is set.
+.tran 50n 203u
 
 .control
 set num_threads=1
 save v(vddio) v(vcore) v(pad) v(in_a) v(in_b) v(xdut.xana.vlow) v(xdut.xana.c0) v(xdut.xana.c1) v(xdut.xana.com)
 + v(xdut.xana.gn_a) v(xdut.xana.gp_a) v(xdut.xana.gp2_a) v(xdut.xana.gn_b) v(xdut.xana.gp_b) v(xdut.xana.gp2_b)
 + v(xdut.xana.nw_a) v(xdut.xana.nw_b) v(xdut.xana.nw_c) i(vvcore)
-run
+
+* SOLVER SEGMENTS
+* Each reset edge, clock burst and make runs at reltol 1e-4 with the 50 ns
+* bound, since with reltol 1e-3 throughout all three throw checks failed at
+* ff_cold_5v5. The rest runs at reltol 1e-3, with the step unbounded after
+* 120 us, which takes a quarter off the CPU time at tt. Unbounded steps from
+* 51 us on moved the VCORE current peak at 100 us by 6 % at tt.
+compose seg_end values 46.5u 51u 120u 141.5u 148u 150.5u 152u 167.5u 172.5u 180.5u 182u 195.5u 203u
+compose seg_tol values 1e-3 1e-4 1e-3 1e-3 1e-4 1e-3 1e-4 1e-3 1e-4 1e-3 1e-4 1e-3 1e-4
+compose seg_bound values 1 1 1 0 1 0 1 0 1 0 1 0 1
+let seg = 0
+let last = length(seg_end) - 1
+while seg le last
+  let tol = seg_tol[seg]
+  option reltol=$&tol
+  if seg_bound[seg]
+    unset nostepsizelimit
+  else
+    set nostepsizelimit
+  end
+  if seg lt last
+    let seg_stop = seg_end[seg] - 10n
+    stop when time > $&seg_stop
+  end
+  if seg eq 0
+    run
+  else
+    resume
+  end
+  delete all
+  let seg = seg + 1
+end
 
 * TIME WITH A THROW MADE
 * A throw is legitimately closed only while unlocked with VCORE up: from the
