@@ -63,22 +63,21 @@ while vok is high, because continuity reads the pad's up-diode into VDDIO.
 ## Results
 
 Every figure below was made by `bash .ci/run` (which runs `make test`) on a
-clean clone of commit 318093d, on this 8-core machine with an empty HOME and
-the lock beside it, started 2026-12-25 10:47 UTC (run C). The run took
-56 min 44 s of wall time and 372 CPU minutes, far above the aim of 30
-minutes (listed as ci_time). signoff/core.toml, the drawn core alone, ended
-in SIGNOFF PASS. signoff/joitap.toml caught all four planted faults (the new
-one, handover_pin, read 1064 to 1208 uA from an input against 0.1 uA), and
-every locked row was met, but its spec check failed on 13 rows that were
-not yet listed in signoff/pending, so the run ended in SIGNOFF FAIL and
-`make test` failed. The commit after it, 991f265, lists those rows (the
-power-down misses, the decks that stopped with a timestep too small at some
-corners, and gate_channel_stress) and changes nothing else that signoff
-reads. `bash .ci/run` on a clean clone of 991f265, started 11:45 UTC, took
-55 min 17 s and was green: signoff/core.toml SIGNOFF PASS,
-signoff/joitap.toml SIGNOFF OPEN with the same 55 of 68 spec items met,
-every miss listed, and 4 of 4 faults caught. The commits after it change
-only documents.
+clean clone of commit 344a101, on this 8-core machine with an empty HOME and
+the lock beside it, started 2026-12-26 04:45 UTC (run D). The run took
+76 min 10 s of wall time and 511 CPU minutes, inside the CI's 120 minutes
+but far above the aim of 150 CPU minutes (listed as ci_time).
+signoff/core.toml, the drawn core alone, ended in SIGNOFF PASS.
+signoff/joitap.toml met 56 of its 68 spec items with every miss listed in
+signoff/pending and caught all four planted faults, so it ended in SIGNOFF
+OPEN and `make test` passed. The commits after it change only documents.
+
+Run D sweeps on-resistance, DC error and pad leakage with slow transient
+ramps, where run C of commit 318093d swept them with .dc, its over-voltage
+deck steps finely only across the hand-over, and its start-up deck runs the
+settled stretches at reltol 1e-3. Those figures moved by 0.2 % at most,
+except the hand-over band, which run C read as 26.5 uA at tt on 0.2 us
+steps and run D reads as 7.34 uA at ff_cold_5v5, so that row is now met.
 
 joitap_core is simulated from its extracted layout (capacitance only); the
 controller runs as kit cells from the netlist that OpenROAD's write_cdl
@@ -95,10 +94,10 @@ figures are those of the corners that ran.
 |---|---|---|---|---|---|---|---|
 | Whole mux through every state, failed checks, typical corner | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
 | Whole mux through every state, failed checks | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 671.07 | ohm | ss_cold_3v0 | 317.77 | 671.07 | met on the schematic |
+| On-path resistance, internal node to pad, signal 0.2 V to VDDIO - 0.2 V, either throw | at most 1200 | 672.1 | ohm | ss_cold_3v0 | 317.88 | 672.1 | met on the schematic |
 | Isolation, off throw to pad, 10 MHz, 1 kohm source | at least 60 | 99.177 | dB | ss_cold_3v0 | 99.177 | 100.65 | met on the schematic |
 | -3 dB bandwidth, 1 kohm source, 10 pF pad load | at least 3 | 9.5645 | MHz | ss_cold_3v0 | 9.5645 | 11.268 | met on the schematic |
-| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74335 | mV | ff_hot_5v5 | 0.41023 | 0.74335 | met on the schematic |
+| DC transfer error, 1 kohm source, 10 Mohm load and off-throw leakage included | at most 3 | 0.74373 | mV | ff_hot_5v5 | 0.41063 | 0.74373 | met on the schematic |
 | Break-before-make gap in a whole-mux throw change, controller gates acting | at least 5 | 13.284 | ns | ff_cold_5v5 | 13.284 | 48.971 | met on the schematic |
 | Break-before-make gap, mismatch samples at the fastest corner | at least 5 | 13.111 | ns | ff_cold_5v5 sample 1 | 13.111 | 13.396 | met on the schematic |
 | Pad within 0.1 % of its final value after a throw change, from the select edge | at most 1000 | 717.06 | ns | ss_cold_3v0 | 657.99 | 717.06 | met on the schematic |
@@ -122,7 +121,7 @@ figures are those of the corners that ran.
 | Pad voltage when each throw makes after park, 50 MHz controller clock | at most 10 | 5.669 | mV | ff_cold_5v5 | 4.088 | 5.669 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, over both power-up orders, power-down and VCORE dropouts, whole mux | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | Throws that fail to pass their input after power-up and after each VCORE dropout, whole mux | at most 0 | 0 | checks | tt | 0 | 0 | met on the schematic |
-| Current from VCORE while it is up and VDDIO is still at 0 V, settled, whole mux | at most 2 | 0.089512 | uA | ff_hot_5v5 | 0.00077843 | 0.089512 | met on the schematic |
+| Current from VCORE while it is up and VDDIO is still at 0 V, settled, whole mux | at most 2 | 0.089512 | uA | ff_hot_5v5 | 0.00077805 | 0.089512 | met on the schematic |
 | Time the VCORE-absent flag is released while VCORE is below 1.0 V, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | VCORE at which the VCORE-absent flag releases on a slow VCORE ramp, detector block | at most 1620 | 1470.9 | mV | ff_hot_5v5 | 1249.6 | 1470.9 | met on the schematic |
 | Time vok is high with VDDIO below 1.5 V or low while VDDIO is held, VDDIO ramps of 1 us, 20 us and 10 ms, detector block | at most 0 | 0 | ns | tt | 0 | 0 | met |
@@ -153,7 +152,7 @@ figures are those of the corners that ran.
 | Series switches whose gate-to-source voltage passes its threshold at any instant with VDDIO partly up | at most 0 | 0 | switches | tt | 0 | 0 | met on the schematic |
 | Largest gate-to-channel voltage of any device of the analog part with VDDIO partly up | at most 5.5 | 5.4994 | V | ff_cold_5v5 | 5.4989 | 5.4994 | met on the schematic |
 | Current from an input at least 1 V above VDDIO held at 3.0 or 4.5 V, throws open in park, over a slow sweep and at the end of a hold at 5.5 V | at most 0.1 | 0.038934 | uA | ff_hot_5v5 | 0.017 | 0.038934 | met on the schematic |
-| Largest current from an input swept up and down between VDDIO - 0.4 V and VDDIO + 1 V, VDDIO held at 3.0 or 4.5 V, throws open in park | at most 10 | 26.483 | uA | tt | 2.9051 | 26.483 | missed on the schematic |
+| Largest current from an input swept up and down between VDDIO - 0.4 V and VDDIO + 1 V, VDDIO held at 3.0 or 4.5 V, throws open in park | at most 10 | 7.3388 | uA | ff_cold_5v5 | 3.2484 | 7.3388 | met on the schematic |
 | Current fed into VDDIO held at 3.0 or 4.5 V while an input stands at or above it | at most 1 | 0 | uA | tt | 0 | 0 | met on the schematic |
 | Series switches whose gate-to-source voltage passes its threshold at any instant with an input above a valid VDDIO in park | at most 0 | 0 | switches | tt | 0 | 0 | met on the schematic |
 | Largest gate-to-channel voltage of any device of the analog part with an input above a valid VDDIO | at most 5.5 | 5.4998 | V | ff_cold_5v5 | 5.4996 | 5.4998 | met on the schematic |
@@ -163,9 +162,10 @@ figures are those of the corners that ran.
 | Peak current in R_series per um of width over each throw change, from the STATE edge over 1 us (res_high_po rating) | at most 0.5 | 0.34051 | mA/um | ff_cold_5v5 | 0.15237 | 0.34051 | met on the schematic |
 | Largest gate-to-channel voltage of the core's switches and the gp2 drive over throw changes and over continuity with +100 uA and -100 uA forced | at most 5.5 | 5.6159 | V | ss_cold_5v5 | 3.3878 | 5.6159 | missed on the schematic |
 
-The datasheet (doc/datasheet.md) takes its power-down figures from run C;
-its other electrical figures and the stress report (doc/stress.md) are from
-the earlier run of commit e8be6a6 and say so.
+The datasheet (doc/datasheet.md) takes its power-down figures from run C
+and its hand-over band from run D; its other electrical figures and the
+stress report (doc/stress.md) are from the earlier run of commit e8be6a6 and
+say so.
 
 ## Layout
 
@@ -195,13 +195,14 @@ it.
 - An input may stand above VDDIO, or be live with VDDIO absent or partly
   up, with its throw open, and then draws tens of nanoamps at most once
   settled. Where the comparator hands the well back from the pin to VDDIO
-  at 4.5 V the input draws up to 26.5 uA at tt on the over-voltage deck's
-  0.2 us steps (5.1 uA in a scratch run with 20 ns steps), and as vok
+  at 4.5 V the input draws a spike of a few ns, 7.34 uA at ff_cold_5v5 in
+  run D against the 10 uA limit (7.2 to 7.9 uA in scratch runs there with
+  the step corners shifted). As vok
   rises on a 10 ms VDDIO ramp with an input at 5.3 V the mid shunts ground
   their floating p-wells and the input supplies a few hundred fC within
   tens of ns (253 uA on the ramp deck's 2 us steps at ff_hot_5v5, 29 uA
-  in a scratch run with 100 ns steps at ff_cold_5v5). Both rows are listed
-  in signoff/pending. A pad above a valid VDDIO conducts into VDDIO through
+  in a scratch run with 100 ns steps at ff_cold_5v5), a row listed in
+  signoff/pending. A pad above a valid VDDIO conducts into VDDIO through
   its up-diode, as in continuity, and is left to the tester.
 - With VDDIO absent a pin at 5.5 V stands across every gate held at VSS
   that faces it, so those devices sit at the 5.5 V rating, and the wells

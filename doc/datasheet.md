@@ -134,10 +134,10 @@ input must stay within the signal range, because the pad would otherwise
 stand above VDDIO as well.
 
 The table gives what each pin draws, as the largest reading over the five
-corners, from run C. The limits are those of the power-down rows: 1 uA into
-PAD, 0.1 uA from each input, 1 uA into VDDIO and 2 uA from VCORE, and
-10 uA from an input in the hand-over band and at any instant of a 10 ms
-VDDIO ramp.
+corners, from run C (the hand-over band from run D). The limits are those
+of the power-down rows: 1 uA into PAD, 0.1 uA from each input, 1 uA into
+VDDIO and 2 uA from VCORE, and 10 uA from an input in the hand-over band
+and at any instant of a 10 ms VDDIO ramp.
 
 | Case | Conditions | PAD | Each input | Into VDDIO | VCORE | Deck |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ VDDIO ramp.
 | VDDIO absent, pins swept | same supplies, pins swept from 0 to 5.5 V in 2 ms, alone, together or against the others at 0 V or open, largest over the sweep | 28.0 nA (ff_hot_5v5) | 35.3 nA (ff_hot_5v5) | 22.3 nA (ff_hot_5v5) | 0.85 nA (tt) | pdown_sweep, four corners |
 | VDDIO partly up | VDDIO held at 1.6, 2.0 or 2.4 V with vok low, VCORE up, PAD at 5.5 V, one input at 1 V and the other at 0 V, end of a 300 us hold | 16.8 nA (ff_hot_5v5) | 6.0 nA (ff_hot_5v5) | none fed | 0.11 nA (ff_hot_5v5) | pdown_band |
 | Input above a valid VDDIO | VDDIO held at 3.0 or 4.5 V, park, input 1 V or more above VDDIO up to 5.5 V, swept at 2 V/ms and held | | 38.9 nA (ff_hot_5v5) | none fed | | pdown_over |
-| Hand-over band | same, input between VDDIO - 0.4 V and VDDIO + 1 V, swept up and down | | 26.5 uA (tt), missed | | | pdown_over |
+| Hand-over band | same, input between VDDIO - 0.4 V and VDDIO + 1 V, swept up and down | | 7.34 uA (ff_cold_5v5, run D) | | | pdown_over |
 | VDDIO ramps of 10 ms | VDDIO from 0 V to the corner's value and back, VCORE up, park, IN_A at VDDIO - 0.2 V or at 5.3 V | | 253 uA (ff_hot_5v5), missed | | | pdown_ramp, two corners |
 
 - No series switch passed its threshold at any instant of any case that
@@ -163,12 +163,13 @@ VDDIO ramp.
   the pad at 5.5 V conducted into VDDIO through its up-diode, as in
   continuity. The band deck prints that case and leaves it out of its pad
   and VDDIO figures.
-- In the hand-over band the input's current peaks where the well is handed
-  back from the pin to VDDIO. With VDDIO at 4.5 V the over deck reads
-  26.5 uA at tt and 10.3 uA at ff_hot_5v5 on steps of 0.2 us, and 2.9 to
-  4.2 uA at the other corners; with VDDIO at 3.0 V at most 1.0 uA. Scratch
-  runs of the same crossing with 20 ns steps read 5.1 uA (tt) and 4.1 uA
-  (ff_hot_5v5), so the step bound sets part of the deck's figure.
+- In the hand-over band the input's current is a spike of a few ns where
+  the well is handed back from the pin to VDDIO. The over deck holds its
+  steps under 0.14 us across each crossing and, in run D, reads 3.25 uA at
+  tt, 5.57 uA at the ss corners, 7.34 uA at ff_cold_5v5 and 5.67 uA at
+  ff_hot_5v5 with VDDIO at 4.5 V, and at most 2.36 uA with VDDIO at 3.0 V.
+  The reading depends on where the steps land on the spike: scratch runs at
+  ff_cold_5v5 with the step corners shifted read 7.2 to 7.9 uA.
 - On the 10 ms ramps with IN_A at 5.3 V the open throws drew 0.79 uA at tt
   and 253 uA at ff_hot_5v5, where vok rises with VDDIO near 2.35 V: the mid
   shunts then ground their isolated p-wells, which had floated a diode
@@ -379,6 +380,13 @@ open/short test). No ESD rating is simulated or claimed.
   run S: the on-resistance and frequency curves from the model with the
   parameters that run S's model bench fitted (`make model-records`), the
   change from run S's change bench at tt.
+- Run D is `bash .ci/run` on a clean clone of commit 344a101, on this
+  8-core machine with an empty HOME and the lock beside it, started
+  2026-12-26 04:45 UTC, 76 min 10 s of wall time. It ended in SIGNOFF OPEN
+  for signoff/joitap.toml (every miss listed in signoff/pending) and
+  SIGNOFF PASS for signoff/core.toml. It sweeps on-resistance, DC error and
+  pad leakage with slow transient ramps rather than .dc and read 672 ohm,
+  0.74 mV and 9.94 nA, within 0.2 % of the table's figures.
 - Run C is `bash .ci/run` on a clean clone of commit 318093d, on this
   8-core machine with an empty HOME and the lock beside it,
   started 2026-12-25 10:47 UTC. Its power-down figures come from the

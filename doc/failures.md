@@ -459,3 +459,21 @@ with VDDIO at 4.5 V, where 20 ns steps read 5.1 uA. The deck now runs gear
 and puts a PWL corner every 0.25 us across each crossing, which holds the
 steps there under 0.14 us (56 ns on average) and reads 3.2 uA at that case,
 while the settled stretches take steps of up to 5 us.
+
+## The sign-off run passed the CI's time limit
+
+The clean-clone run of commit b62e0c2 took 129 min 34 s of wall time on 8
+cores and 828 CPU minutes, over the CI's 120 minutes. signoff's .spiceinit
+selects ngspice's HSPICE compatibility mode, and in it a .dc sweep of the
+analog path fell back to gmin stepping at nearly every point, about 480
+Newton iterations a point at tt against about 20 without the mode (scratch
+runs). The ron, dcerr and leak decks swept with .dc, so ron took 440 to
+1190 s a corner, and the two planted faults that ron catches reran it at
+five corners each. The over-voltage deck bounded every step at 0.2 us over
+3.3 ms transients. The three sweeps are now slow transient ramps, read on
+the sweep's grid with linearize, which reproduce the .dc figures to 0.2 %
+at about 10 s a corner. The over-voltage deck puts step combs across the
+hand-over only, and the start-up deck runs its settled stretches at
+reltol 1e-3. The clean-clone run of commit 344a101 took 76 min 10 s and
+511 CPU minutes. The throw-change decks are now about half of the
+simulation and are not shortened (see signoff/pending).
